@@ -59,7 +59,8 @@ xbg topl vss cdac_quad
 xbh topl vss cdac_unit
 xbi topl vss cdac_unit
 
-* C_NS, 33 units against C_top (32.9 units of array plus the main pair's gate) for a = 0.5
+* C_NS, 32 units and the trim unit against C_top (32.9 units of array, switch junctions and
+* the main pair's gate), which puts a at 0.497 at typical in the coefficients bench
 xna ns vss cdac_quad
 xnb ns vss cdac_quad
 xnc ns vss cdac_quad
@@ -68,7 +69,6 @@ xne ns vss cdac_quad
 xnf ns vss cdac_quad
 xng ns vss cdac_quad
 xnh ns vss cdac_quad
-xni ns vss cdac_unit
 
 * C_NS trim unit
 xnt ns vss cdac_unit

@@ -1,0 +1,29 @@
+# noosar build
+
+PDK_ROOT ?= /opt/pdk
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# Yosys's abc can hang with a long TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: all rtl clean
+
+all: rtl
+
+# Conversion logic
+rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_hd.v build/rtl/sar_ctrl_hd.spice
+
+build/rtl:
+	mkdir -p $@
+
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv | build/rtl
+	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^
+
+build/rtl/sar_ctrl_hd.v build/rtl/sar_ctrl_hd.json &: rtl/sar_ctrl.sv scripts/sar_ctrl_synth.tcl | build/rtl
+	yosys -q -l build/rtl/sar_ctrl_synth.log -c scripts/sar_ctrl_synth.tcl
+
+build/rtl/sar_ctrl_hd.spice: build/rtl/sar_ctrl_hd.json scripts/hd_spice.tcl
+	tclsh scripts/hd_spice.tcl $< $(HD_SPICE) $@ sar_ctrl_hd
+
+clean:
+	rm -rf build/rtl

@@ -1,0 +1,156 @@
+noosar adc: whole core on transistors with sar_ctrl in d_cosim, eight levels
+
+.include $ROOT/cells/adc_core.spice
+.include $ROOT/rtl/sar_ctrl_cosim.spice
+.include $ROOT/tests/cases/adc_levels.spice
+
+* input levels as differential volts
+.param lsb = {2*vref/1024}
+.param dif1 = {(level1-512)*lsb}
+.param dif2 = {(level2-512)*lsb}
+.param dif3 = {(level3-512)*lsb}
+.param dif4 = {(level4-512)*lsb}
+.param dif5 = {(level5-512)*lsb}
+.param dif6 = {(level6-512)*lsb}
+.param dif7 = {(level7-512)*lsb}
+.param dif8 = {(level8-512)*lsb}
+
+* supplies, reference and mid-rail, the last two through 50 ohm
+vdd vdd 0 {vdd}
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 50
+vcmsrc vcmsrc 0 {vcm}
+rcm vcmsrc vcm 50
+
+* 8 MHz clock with 1 ns edges, rising at 0
+vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rclk clksrc clk 50
+
+* reset released in the low phase, so conversion 1 starts at 250 ns
+vrst rstsrc 0 pwl(0 0 190n 0 191n {vdd})
+rrst rstsrc rst_n 50
+vnsen nsensrc 0 {vdd}
+rnsen nsensrc ns_en 50
+
+* Each level steps in cycle 8 of the conversion before its own, so it has settled long before sampling.
+vinp inpsrc 0 pwl(0 {vcm+dif1/2}
++ 1249n {vcm+dif1/2} 1250n {vcm+dif2/2} 3249n {vcm+dif2/2} 3250n {vcm+dif3/2}
++ 5249n {vcm+dif3/2} 5250n {vcm+dif4/2} 7249n {vcm+dif4/2} 7250n {vcm+dif5/2}
++ 9249n {vcm+dif5/2} 9250n {vcm+dif6/2} 11249n {vcm+dif6/2} 11250n {vcm+dif7/2}
++ 13249n {vcm+dif7/2} 13250n {vcm+dif8/2})
+vinn innsrc 0 pwl(0 {vcm-dif1/2}
++ 1249n {vcm-dif1/2} 1250n {vcm-dif2/2} 3249n {vcm-dif2/2} 3250n {vcm-dif3/2}
++ 5249n {vcm-dif3/2} 5250n {vcm-dif4/2} 7249n {vcm-dif4/2} 7250n {vcm-dif5/2}
++ 9249n {vcm-dif5/2} 9250n {vcm-dif6/2} 11249n {vcm-dif6/2} 11250n {vcm-dif7/2}
++ 13249n {vcm-dif7/2} 13250n {vcm-dif8/2})
+rinp inpsrc vinp 50
+rinn innsrc vinn 50
+
+xcore vinp vinn vref vcm clk smp_top smp_bot drv_en
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ share ns_clr cmp_en dcmp vdd 0 adc_core
+
+xlogic clk rst_n ns_en dcmp smp_top smp_bot drv_en
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 share ns_clr cmp_en
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sar_ctrl_cosim
+
+.control
+set num_threads=1
+save data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ xcore.share_i xcore.smp_top_i xcore.topl_p xcore.topl_n xcore.top_p xcore.top_n xcore.ns_p xcore.ns_n
++ xcore.bp9 xcore.bp8 xcore.bp7 xcore.bp6 xcore.bp5 xcore.bp4 xcore.bp3 xcore.bp2 xcore.bp1 xcore.bp0 xcore.bpt
++ xcore.bn9 xcore.bn8 xcore.bn7 xcore.bn6 xcore.bn5 xcore.bn4 xcore.bn3 xcore.bn2 xcore.bn1 xcore.bn0 xcore.bnt
+tran 0.2n 16.3u
+
+let vhalf = 0.5 * vecmax(v(valid))
+let faults = 0
+
+* codes, read 100 ns after each update
+let conversion = 0
+while conversion < 8
+  let number = conversion + 1
+  let tread = 250e-9 + conversion * 2e-6 + 1.975e-6
+  let code = 0
+  let weight = 512
+  foreach bit data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+    let level = -1
+    meas tran level find v($bit) at=$&tread
+    if level < 0
+      echo "Error: no value of $bit at $&tread"
+      let faults = faults + 1
+    end
+    let code = code + weight * (level gt vhalf)
+    let weight = weight / 2
+  end
+  echo "code$&number = $&code"
+  let conversion = conversion + 1
+end
+
+* one valid every 16 cycles, one for each conversion
+let edge = 1
+let previous = 0
+while edge < 9
+  let when = -1
+  meas tran when when v(valid)=$&vhalf rise=$&edge
+  if when lt 0
+    echo "Error: valid pulse $&edge missing"
+    let faults = faults + 1
+  end
+  if (edge gt 1) & (abs(when - previous - 2e-6) gt 2e-9)
+    echo "Error: valid pulse $&edge is not 16 cycles after the one before"
+    let faults = faults + 1
+  end
+  let previous = when
+  let edge = edge + 1
+end
+
+* share never overlaps the top switches
+let overlap = vecmax((v(xcore.share_i) gt vhalf) * (v(xcore.smp_top_i) gt vhalf))
+if overlap gt 0
+  echo "Error: share overlaps the top switches"
+  let faults = faults + 1
+end
+
+* no bottom plate moves during a share or within half a cycle after it
+let pulse = 1
+let plate_move = 0
+while pulse < 9
+  let share_on = -1
+  let share_off = -1
+  meas tran share_on when v(xcore.share_i)=$&vhalf rise=$&pulse
+  meas tran share_off when v(xcore.share_i)=$&vhalf fall=$&pulse
+  if (share_on lt 0) | (share_off lt 0)
+    echo "Error: share pulse $&pulse missing"
+    let faults = faults + 1
+  end
+  let window_end = share_off + 62.5e-9
+  foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
+    let swing = -1
+    meas tran swing pp v(xcore.$plate) from=$&share_on to=$&window_end
+    if swing gt plate_move
+      let plate_move = swing
+    end
+    if swing gt 0.1
+      echo "Error: $plate moves by $&swing V around share pulse $&pulse"
+      let faults = faults + 1
+    end
+  end
+  let pulse = pulse + 1
+end
+
+* topl range over the run
+let topl_min_v = vecmin(v(xcore.topl_p))
+let topl_max_v = vecmax(v(xcore.topl_p))
+if vecmin(v(xcore.topl_n)) lt topl_min_v
+  let topl_min_v = vecmin(v(xcore.topl_n))
+end
+if vecmax(v(xcore.topl_n)) gt topl_max_v
+  let topl_max_v = vecmax(v(xcore.topl_n))
+end
+echo "topl_min_v = $&topl_min_v"
+echo "topl_max_v = $&topl_max_v"
+echo "plate_move_v = $&plate_move"
+echo "timing_faults = $&faults"
+.endc
+
+.end

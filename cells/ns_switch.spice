@@ -1,0 +1,40 @@
+* ns_switch: T-switch from top to C_NS, middle-node clamp and C_NS clear, both sides
+
+* One side. Device order d g s b. Diffusions are 0.29 um long where contacted alone and
+* 0.28 um where two series gates share one contacted strip (half of it on each device).
+.subckt ns_switch_side top ns vcm share share_b clr clr_b vdd vss
+
+* outer TG, top to mid
+* PMOS carries the share at slow (5.6 kohm at 0.92 V, ss, 1.62 V, -40 C, W 4), so the
+* series pair gives tau near 7.5 ns on C_top in series with C_NS
+xop1 top share_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=0.56 pd=8.58 ps=0.28
+* NMOS is nearly off at slow and only helps at typical and fast, so it stays small
+xon1 top share mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.14 pd=2.58 ps=0.28
+
+* inner TG, mid to ns, same sizes so the channel charge splits evenly
+xop2 mid share_b ns vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=0.56 as=1.16 pd=0.28 ps=8.58
+xon2 mid share ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.14 as=0.29 pd=0.28 ps=2.58
+
+* mid clamp to vcm while share is low
+* Minimum devices: every femtofarad on mid shares at zero differential and lowers b.
+xcp mid share vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcn mid share_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* C_NS clear
+* Static during reset or with shaping off, so it is small: about 25 kohm at slow on 1.3 pF.
+xrp ns clr_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn ns clr vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ns_switch_side
+
+.subckt ns_switch top_p top_n ns_p ns_n vcm share share_b clr clr_b vdd vss
+xp top_p ns_p vcm share share_b clr clr_b vdd vss ns_switch_side
+xn top_n ns_n vcm share share_b clr clr_b vdd vss ns_switch_side
+.ends ns_switch

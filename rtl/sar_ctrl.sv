@@ -1,0 +1,107 @@
+// Conversion control of noosar. A 4-bit counter steps through the 16 cycles of a
+// conversion: cycles 0 to 2 sample, cycles 4 to 13 take one comparator decision each
+// into the SAR register that drives the DAC, and cycle 14 shares the residue onto C_NS.
+// The code reaches data with a one-cycle valid strobe at the start of cycle 15, and every
+// analog control line comes from a flop or from one gate joining a rising-edge flop and a
+// falling-edge flop that never change together, so no line can glitch.
+
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ns_en,
+    input  logic       dcmp,
+    output logic       smp_top,
+    output logic       smp_bot,
+    output logic       drv_en,
+    output logic [9:0] dac,
+    output logic       share,
+    output logic       ns_clr,
+    output logic       cmp_en,
+    output logic [9:0] data,
+    output logic       valid
+);
+
+    localparam logic [9:0] MSB_TRIAL = 10'b10_0000_0000;
+
+    logic [3:0] cycle;
+    logic [3:0] cycle_next;
+    logic       converting;
+    logic       in_share_cycle;
+    logic       in_last_cycle;
+    logic       sample_hold;
+    logic       share_armed;
+    logic       drive_done;
+
+    assign cycle_next = cycle + 4'd1;
+
+    // Sequencer and rising-edge controls
+    // Reset parks the counter in cycle 15, so the first rising edge after reset is cycle 0.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle          <= 4'd15;
+            smp_top        <= 1'b1;
+            cmp_en         <= 1'b0;
+            converting     <= 1'b0;
+            in_share_cycle <= 1'b0;
+            in_last_cycle  <= 1'b0;
+        end else begin
+            cycle          <= cycle_next;
+            smp_top        <= cycle_next <= 4'd2;
+            cmp_en         <= cycle_next >= 4'd4 && cycle_next <= 4'd13;
+            converting     <= cycle_next >= 4'd4;
+            in_share_cycle <= cycle_next == 4'd14;
+            in_last_cycle  <= cycle_next == 4'd15;
+        end
+    end
+
+    // Falling-edge controls
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample_hold <= 1'b0;
+            share_armed <= 1'b0;
+            drive_done  <= 1'b0;
+        end else begin
+            sample_hold <= smp_top;
+            share_armed <= in_share_cycle && ns_en;
+            drive_done  <= in_last_cycle;
+        end
+    end
+
+    // Bottom TGs open half a cycle after the top switches, and drivers release
+    // half a cycle after the share ends, holding the final code until then.
+    assign smp_bot = smp_top | sample_hold;
+    assign share   = share_armed & in_share_cycle;
+    assign drv_en  = converting & ~drive_done;
+    assign ns_clr  = ~(rst_n & ns_en);
+
+    // SAR register
+    // The decision of cycle k (4 to 13) is registered at the rising edge that ends it
+    // and belongs to bit 13 - k. A high dcmp means the trial was above the input.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dac <= MSB_TRIAL;
+        end else if (cycle_next == 4'd0) begin
+            dac <= MSB_TRIAL;
+        end else if (cmp_en) begin
+            for (int bit_index = 0; bit_index < 10; bit_index++) begin
+                if (bit_index == 13 - cycle)
+                    dac[bit_index] <= ~dcmp;
+                else if (bit_index == 12 - cycle)
+                    dac[bit_index] <= 1'b1;
+            end
+        end
+    end
+
+    // Output register
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            data  <= 10'd0;
+            valid <= 1'b0;
+        end else begin
+            valid <= cycle_next == 4'd15;
+            if (cycle_next == 4'd15)
+                data <= dac;
+        end
+    end
+
+endmodule

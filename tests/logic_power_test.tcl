@@ -1,0 +1,56 @@
+# Tests of scripts/logic_power.tcl that need no simulation
+#   tclsh tests/logic_power_test.tcl
+
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+source $here/../scripts/logic_power.tcl
+
+# Source level of the decision PWL at a time, read back from the deck
+proc decision_level {deck time} {
+    regexp {vdecision decision_source 0 pwl\(([^)]*)\)} $deck -> points
+    set level ""
+    foreach {at value} [string map {n ""} $points] {
+        if {$at <= $time * 1e9} {
+            set level $value
+        }
+    }
+    return $level
+}
+
+test pattern-replayed {each decision is held, inverted, from its falling edge to the next} -body {
+    set deck [logic_power::deck /tmp/none.spice 1100000001]
+    set levels {}
+    foreach cycle {4 5 6 12 13} {
+        # middle of the second half of the cycle, then early in the next cycle
+        lappend levels [decision_level $deck [expr {125e-9 * (1 + $cycle) + 95e-9}]]
+        lappend levels [decision_level $deck [expr {125e-9 * (2 + $cycle) + 30e-9}]]
+    }
+    set levels
+} -result {0 0 0 0 vdd vdd vdd vdd 0 0}
+
+test pattern-order {swapping the pattern swaps the first and last decisions} -body {
+    set deck [logic_power::deck /tmp/none.spice 0000000001]
+    list [decision_level $deck [expr {125e-9 * 5 + 95e-9}]] [decision_level $deck [expr {125e-9 * 14 + 95e-9}]]
+} -result {vdd 0}
+
+test clock-and-window {cycle 0 starts at the first rising edge and the average spans 16 cycles} -body {
+    set deck [logic_power::deck /tmp/none.spice 1010110010]
+    regexp {pulse\(0 \{vdd\} ([0-9.]+)n 1n 1n [0-9.]+n 125.000n\)} $deck -> delay
+    regexp {avg i\(vlogic\) from=([0-9.]+)n to=([0-9.]+)n} $deck -> from to
+    list [expr {$delay + 0.5}] [expr {$to - $from}]
+} -result {125.0 2000.0}
+
+test garbled-pattern {a pattern that is not ten decisions fails} -body {
+    logic_power::run /tmp/logic_power_test /tmp/none.spice 10101
+} -returnCodes error -match glob -result {*ten decisions*}
+
+test missing-header {a missing header fails} -body {
+    logic_power::run /tmp/logic_power_test /tmp/no_such_header.spice 1010110010
+} -returnCodes error -match glob -result {*no header*}
+
+cleanupTests
