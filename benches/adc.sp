@@ -60,7 +60,7 @@ save data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 + xcore.share_i xcore.smp_top_i xcore.topl_p xcore.topl_n xcore.top_p xcore.top_n xcore.ns_p xcore.ns_n
 + xcore.bp9 xcore.bp8 xcore.bp7 xcore.bp6 xcore.bp5 xcore.bp4 xcore.bp3 xcore.bp2 xcore.bp1 xcore.bp0 xcore.bpt
 + xcore.bn9 xcore.bn8 xcore.bn7 xcore.bn6 xcore.bn5 xcore.bn4 xcore.bn3 xcore.bn2 xcore.bn1 xcore.bn0 xcore.bnt
-tran 0.2n 16.3u
+tran 1n 16.3u
 
 let vhalf = 0.5 * vecmax(v(valid))
 let faults = 0

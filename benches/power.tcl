@@ -1,0 +1,144 @@
+# power bench: analog core supplies from a d_cosim run plus sar_ctrl alone on the kit's cells
+#
+# Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Three conversions of one level,
+# the supplies averaged over the last two, then the logic for one conversion with the third
+# conversion's decisions replayed.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts logic_power.tcl]
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc fail {message} {
+    puts stderr "power: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+if {![file readable $root/build/rtl/sar_ctrl.vvp]} {
+    fail "build/rtl/sar_ctrl.vvp is missing (make rtl)"
+}
+
+# Icarus reads the design from a link in the run folder, because ngspice lowers the case of sim_args
+file delete $folder/sar_ctrl.vvp
+file link -symbolic $folder/sar_ctrl.vvp $root/build/rtl/sar_ctrl.vvp
+set cosim [string map [list {$ROOT/build/rtl/sar_ctrl.vvp} ./sar_ctrl.vvp] [read_text $root/rtl/sar_ctrl_cosim.spice]]
+regsub -all -line {^\.include\s+\S+$} [read_text $root/cells/adc_core.spice] "" core
+
+# Analog deck
+# Level 700.45 gives a mixed code, so both driver states and several trials of each side toggle.
+set level 700.45
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @KIT@ $kit \
+    @COMPARATOR@ $root/cells/comparator.spice @LEVEL@ $level] {noosar power: analog core over three conversions
+.include "@HEADER@"
+.include "@KIT@"
+.include "@NETLIST@"
+.include "@COMPARATOR@"
+.param dif = {(@LEVEL@ - 512) * 2 * vref / 1024}
+
+vdd vdd 0 {vdd}
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 50
+vcmsrc vcmsrc 0 {vcm}
+rcm vcmsrc vcm 50
+vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 190n 0 191n {vdd})
+rrst rstsrc rst_n 50
+vnsen nsensrc 0 {vdd}
+rnsen nsensrc ns_en 50
+vinp inpsrc 0 {vcm + dif / 2}
+vinn innsrc 0 {vcm - dif / 2}
+rinp inpsrc vinp 50
+rinn innsrc vinn 50
+
+xcore vinp vinn vref vcm clk smp_top smp_bot drv_en
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ share ns_clr cmp_en dcmp vdd 0 adc_core
+xlogic clk rst_n ns_en dcmp smp_top smp_bot drv_en
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 share ns_clr cmp_en
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sar_ctrl_cosim
+
+.meas tran vdd_current avg i(vdd) from=2.25u to=6.25u
+.meas tran vref_current avg i(vrefsrc) from=2.25u to=6.25u
+.meas tran vcm_current avg i(vcmsrc) from=2.25u to=6.25u
+.meas tran vdd_level avg v(vdd) from=2.25u to=6.25u
+.meas tran vref_level avg v(vrefsrc) from=2.25u to=6.25u
+.meas tran vcm_level avg v(vcmsrc) from=2.25u to=6.25u
+.meas tran valid_level find v(valid) at=6.2u
+}]
+append deck [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {format ".meas tran data${bit}_level find v(data$bit) at=6.2u"}] \n]
+append deck "\n\n$core\n$cosim\n"
+append deck {.control
+set num_threads=1
+save i(vdd) i(vrefsrc) i(vcmsrc) v(vdd) v(vrefsrc) v(vcmsrc) valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+tran 1n 6.3u
+.endc
+.end
+}
+set channel [open $folder/power_analog.sp w]
+puts $channel $deck
+close $channel
+
+if {[catch {exec sh -c "cd '$folder' && exec ngspice -b power_analog.sp > power_analog.log 2>&1"} message]} {
+    fail "ngspice failed on power_analog.sp ($message)"
+}
+set log [read_text $folder/power_analog.log]
+foreach line [split $log \n] {
+    if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!|aborted} $line]} {
+        fail "'[string trim $line]' in power_analog.log"
+    }
+}
+set values [dict create]
+foreach line [split $log \n] {
+    if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+        dict set values $name $value
+    }
+}
+set wanted {vdd_current vref_current vcm_current vdd_level vref_level vcm_level valid_level}
+foreach bit {9 8 7 6 5 4 3 2 1 0} {
+    lappend wanted data${bit}_level
+}
+foreach name $wanted {
+    if {![dict exists $values $name]} {
+        fail "measure $name found nothing in power_analog.log"
+    }
+}
+
+# Supply powers, each taken as drawn whatever its sign, so a sinking mid-rail never offsets the rest
+set analog 0.0
+foreach supply {vdd vref vcm} {
+    set power [expr {abs([dict get $values ${supply}_current] * [dict get $values ${supply}_level]) * 1e6}]
+    puts [format "%s_uw = %.3f" $supply $power]
+    set analog [expr {$analog + $power}]
+}
+
+# third conversion's code, whose decisions the logic run replays (dcmp high clears a bit)
+set half [expr {[dict get $values vdd_level] / 2}]
+if {[dict get $values valid_level] < $half} {
+    fail "no valid code at the end of the third conversion"
+}
+set code ""
+foreach bit {9 8 7 6 5 4 3 2 1 0} {
+    append code [expr {[dict get $values data${bit}_level] > $half}]
+}
+puts "code_power_run = [expr 0b$code]"
+set pattern [string map {0 1 1 0} $code]
+
+if {[catch {logic_power::run $folder/logic $env(SIGNOFF_HEADER) $pattern} logic]} {
+    fail $logic
+}
+puts [format "analog_uw = %.3f" $analog]
+puts [format "logic_uw = %.3f" $logic]
+puts [format "total_uw = %.3f" [expr {$analog + $logic}]]
