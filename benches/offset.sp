@@ -96,8 +96,30 @@ repeat 12
       set low = $trial
     end
   end
+  if above
+    set last_above = 1
+  else
+    set last_above = 0
+  end
   let step = step + 1
   destroy all
+end
+
+* last trial again after a reset
+* A search that drew a new comparator at every step would shrink the spread, so the run fails
+* unless the repeated trial gives the same decision.
+if $failed = 0
+  alterparam vin = $trial
+  reset
+  tran 0.1n 110n
+  let vhalf = v(vdda)[0] / 2
+  let decision = -1
+  meas tran decision find v(q) at=105n
+  let repeat_above = decision gt vhalf
+  if (decision = -1) | (repeat_above ne $last_above)
+    echo "Error: the repeated trial at vin = $trial did not repeat its decision"
+    set failed = 1
+  end
 end
 
 if $failed = 0

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in
+hand. They worked concrete cases through it by hand and reported faults that they could show. A
+second reading of the plan and a review of the first circuit as built followed. The table keeps
+each fault with its failing case, its severity, the fix and the test or run in this repository that
+covers it. Where nothing covers a fault yet, the row says so and names the part that will, and that
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Without a termination unit the array spans 1023 weights, so the code is half an LSB low at
+       mid-scale and one LSB low at +0.95 of full scale. The first conversion after reset at
+       +0.95 FS with a fraction near 0.1 came out 2.1 LSB low by hand.
+     - blocks the code rows
+     - A termination unit on topl samples the input and then goes to ground (P) or VREF (N). The
+       bridge is 2 units against 62 on topl, exactly 1/32, and the ideal code is
+       floor(512 + VIN / LSB).
+     - adc bench, whose first level after reset is 998.10 (tests/cases/adc_levels.spice), with the
+       error of every level printed by scripts/adc_post.tcl. Rows codes_typical and codes.
+   * - DR2
+     - topl sampled the input with only one unit to top and swung from -0.28 V to 2.05 V, which
+       forward-biases its reset switch at 1.62 V and 125 C and loses 1 to 3 LSB.
+     - blocks the supply and temperature range
+     - A 30-unit ballast on topl with its bottom plate on vss, and an LVT transmission gate to VCM
+       for the topl reset.
+     - The adc bench prints topl_min_v and topl_max_v at every corner. The crossing run at ff,
+       1.62 V, 125 C with codes near 31 and 992 is not run yet (``crossings`` in the pending list).
+   * - DR3
+     - Standard-Vt share, clamp, clear and pull-up switches near 0.9 V are off at ss, 1.62 V,
+       -40 C, so a would fall to about 0.02.
+     - blocks the coefficient rows at slow
+     - LVT devices for every switch near 0.9 V and every pull-up from VREF, T-switch gates of
+       13 kohm or less at slow.
+     - coefficients bench at slow in every sign-off run, with the half-cycle share pulse and the
+       gate swing of kit buffers; comparator and adc benches at slow.
+   * - DR4
+     - The pole budget left out the T-switch's middle node and the share settling, so the pole could
+       reach 0.045 to 0.065.
+     - costs margin on the residual pole
+     - Fit a and b from two shares, report the NTF zero as b and the pole as abs(b - g a), and keep
+       the middle node small.
+     - coefficients bench, which prints a, b, g, ntf_zero and residual_pole at every corner.
+   * - DR5
+     - A power run with the logic on transistors over three conversions would take about
+       40 minutes, and a ramp-based offset search about 100 CPU minutes.
+     - blocks the CI time aim
+     - The power bench adds the analog supplies of a d_cosim run to a run of sar_ctrl alone with
+       the recorded decisions replayed. The offset is a binary search inside one run.
+     - benches/power.tcl and benches/offset.sp. The whole-circuit run and the CI wall time were
+       measured (README, run times).
+   * - DR6
+     - Setting the SAR register at the share-off edge moves top by 0.53 V while the T-switch is
+       still opening, which puts about 7 fC on C_NS.
+     - costs margin
+     - The final code is held through cycle 15 and the drivers turn off at its falling edge. The SAR
+       register is set at cycle 0.
+     - adc deck, which fails on a bottom plate that moves by more than 100 mV during a share or
+       within half a cycle after it, and on a share that overlaps the top switches. The logic
+       testbench is not built yet (``noosar:spec:logic_bench``).
+   * - DR7
+     - valid was high only when the code changed, so a repeated code gave no strobe.
+     - cosmetic
+     - valid is high for one cycle after every conversion.
+     - adc deck, which fails unless eight valid pulses come exactly 16 cycles apart.
+   * - DR8
+     - Several budget numbers were wrong (unit capacitance, MSB transition sigma, sharing kT/C
+       shaped, comparator noise at fast, the logic's power line, the bias mirror ratio).
+     - cosmetic
+     - Corrected in the budgets.
+     - Figures in the README come from sign-off runs. The noise figures wait for the model.
+   * - DR9
+     - The droop bench started C_NS at +0.5 LSB only, a state that never occurs.
+     - cosmetic
+     - Start at -0.5 LSB and at +0.5 LSB and print the worse.
+     - droop bench, four lanes (both signs of C_NS, both signs of top).
+   * - DR10
+     - The 2 LSB code window is wider than the shaped quantizer's span. With the C_NS clear line
+       inverted in adc_core the codes become floor(level) and every row still passes, because the
+       coefficients bench brings its own share pulse.
+     - a pass could hide the shaping
+     - A shaping bench converts level pairs on adc_core at typical with ns_en high and low, where
+       shaped and unshaped codes differ with 0.2 LSB of margin, and counts wrong codes.
+     - shaping bench and its project row, with the planted fault ns_clear_inverted. The share gain
+       of every share in the adc deck is not printed yet (``timing_rules_row``).
+   * - DR11
+     - The tone of the SNDR run was open. A 1 fF error on the MSB gives about 64 dB with a 1 kHz
+       tone but 75 dB with a 20 kHz tone, whose harmonics fall above the band.
+     - a pass could hide distortion
+     - A coherent bin near 1 kHz, and every bin up to 25 kHz except DC and the fundamental counts.
+     - not covered yet. The model bench will (``model`` and ``noosar:spec:sndr``).
+   * - DR12
+     - A search with alterparam and reset could draw a new comparator at every step, shrinking the
+       measured sigma by a third.
+     - checked, held for this tool
+     - signoff keeps one sample's draw across alterparam and reset. The offset bench repeats its
+       last trial after a reset and fails when the decision differs.
+     - offset bench. With the repeated trial forced to the other side of the search, both samples
+       of a three-sample run failed as they should, and the unchanged bench passed.
+   * - DR13
+     - No configuration of kind analog judged the drawn array, so a swapped bottom plate or a dummy
+       shorted to top would pass while the benches kept the schematic.
+     - blocks the extracted rows
+     - signoff/cdac_array.toml of kind analog with DRC, LVS and its locked row, the layout key in
+       noosar.toml, and a planted layout fault.
+     - not covered yet (``cdac_array_layout``).
+   * - DR14
+     - The adc deck prints timing_faults and plate_move_v but no row holds them, and the plate
+       window ends on the drivers' release edge. The third charge rule is not checked on
+       transistors.
+     - a pass could hide a timing fault
+     - A project row holds timing_faults to 0, the window ends before the release, and the third
+       rule is checked.
+     - not covered yet (``timing_rules_row``). The deck already fails its run on a share overlap
+       or a plate move.
+   * - DR15
+     - Benches take the top-node attenuation as 32/34, where whole-circuit runs show 0.90 at
+       typical and 0.86 at fast.
+     - cosmetic, 5 to 10 %
+     - Take VREF and the array's attenuation at the corner.
+     - not covered yet (``top_attenuation``).
+   * - DR16
+     - g comes from two tail mirrors and two input pairs that mismatch independently, and the pole
+       was measured without mismatch.
+     - unmeasured margin
+     - The coefficients bench over 30 fixed-seed samples at typical, as a project row.
+     - not covered yet (``residual_pole_mismatch``).
+   * - DR17
+     - With ns_en low the clear switch (about 25 kohm at slow on 1.3 pF) leaves part of the preamp's
+       drain kick on C_NS when the latch fires, so plain-SAR mode can lose a code at a major carry.
+     - costs margin with shaping off
+     - Widen the clear switch about four times if the codes move.
+     - not covered yet (``plain_sar_slow``).
