@@ -89,9 +89,12 @@ part stands in ``signoff/pending``.
        coefficients bench brings its own share pulse.
      - a pass could hide the shaping
      - A shaping bench converts level pairs on adc_core at typical with ns_en high and low, where
-       shaped and unshaped codes differ with 0.2 LSB of margin, and counts wrong codes.
-     - shaping bench and its project row, with the planted fault ns_clear_inverted. The share gain
-       of every share in the adc deck is not printed yet (``timing_rules_row``).
+       shaped and unshaped codes differ, and counts the codes unlike the expected ones. With a near
+       0.5 the three margins of a pair add up to about 0.6 LSB, so the worst is 0.18 LSB by the
+       loop's equations and 0.176 LSB as measured at the latch at typical.
+     - shaping bench and its project row (code_misses at most 0), with the planted fault
+       ns_clear_inverted, which gives three misses. The share gain of every share in the adc deck
+       is not printed yet (``timing_rules_row``).
    * - DR11
      - The tone of the SNDR run was open. A 1 fF error on the MSB gives about 64 dB with a 1 kHz
        tone but 75 dB with a 20 kHz tone, whose harmonics fall above the band.
@@ -104,8 +107,8 @@ part stands in ``signoff/pending``.
      - checked, held for this tool
      - signoff keeps one sample's draw across alterparam and reset. The offset bench repeats its
        last trial after a reset and fails when the decision differs.
-     - offset bench. With the repeated trial forced to the other side of the search, both samples
-       of a three-sample run failed as they should, and the unchanged bench passed.
+     - offset bench. With the repeated trial forced to the other side of the search, both runs of
+       a two-sample check failed as they should, and the unchanged bench passed three samples.
    * - DR13
      - No configuration of kind analog judged the drawn array, so a swapped bottom plate or a dummy
        shorted to top would pass while the benches kept the schematic.
