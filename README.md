@@ -64,8 +64,9 @@ blocks goes through a sky130_fd_sc_hd cell.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of
-`signoff run signoff/noosar.toml`, the configuration that CI runs, on this revision. Corners are
+Every figure below comes from the schematic (no block is drawn yet), from the `signoff run
+signoff/noosar.toml` inside one `.ci/run` of this revision in a clean clone. The logs of each
+bench are in build/signoff/noosar/spec/ after such a run. Corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
 1.98 V, 125 C, resistors and capacitors low).
 
@@ -81,7 +82,13 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors hig
 | preamp gain (comparator) | | | 8.3 at -40 C, 6.5 at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
 | total power (power) | 150 uW | 47.1 uW | | | schematic, logic on the kit's transistor netlists |
+| codes unlike the expected ones, three level pairs with shaping on and off (shaping, project row) | 0 | 0 of 12 | | | schematic, whole circuit |
 | topl range over the run (adc) | | 0.139 to 1.385 V | 0.137 to 1.384 V | 0.141 to 1.373 V | schematic, whole circuit |
+
+The shaping row guards the noise-shaping path itself. Its level pairs are chosen so that the
+previous conversion's share lifts the second code of each pair by one (262.80 converts to 263 with
+shaping on and to 262 with it off), with about 0.18 LSB of margin at worst, which is close to the
+most a pair allows with a near 0.5. The row is the project's own and is not in the locked limits.
 
 The power at typical splits into 35.0 uW from VDD for the analog core, 2.0 uW from VREF, no net
 draw from VCM, and 10.1 uW for sar_ctrl on sky130_fd_sc_hd cells with the recorded decisions of
@@ -117,10 +124,11 @@ read_slang, tclsh 8.6 with tcllib, make, and the sky130A PDK under `$PDK_ROOT`.
 
 ### Run times
 
-Measured on 8 cores with one ngspice thread a run. The whole-circuit adc deck (16.3 us, eight
-conversions) takes about 96 s at one corner, and the whole sign-off run about 3 minutes, of which
-the spec check is 161 s and the planted fault 16 s. Each bench's `minutes` setting in
-signoff/noosar.toml leaves several times that margin.
+Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
+whole-circuit adc deck (16.3 us, eight conversions) takes about 96 s at one corner and the
+shaping deck (24.3 us, twelve conversions) about 2.5 minutes. In the whole `.ci/run` (365 s wall
+time) the spec check took 213 s and the two planted faults 150 s. Each bench's `minutes` setting
+in signoff/noosar.toml leaves several times its measured run time.
 
 ## Repository
 
