@@ -1,11 +1,9 @@
 noosar adc: whole core on transistors with sar_ctrl in d_cosim, eight levels
 
-.include $ROOT/cells/adc_core.spice
-.include $ROOT/rtl/sar_ctrl_cosim.spice
+.include $ROOT/benches/adc_harness.spice
 .include $ROOT/tests/cases/adc_levels.spice
 
 * input levels as differential volts
-.param lsb = {2*vref/1024}
 .param dif1 = {(level1-512)*lsb}
 .param dif2 = {(level2-512)*lsb}
 .param dif3 = {(level3-512)*lsb}
@@ -15,22 +13,8 @@ noosar adc: whole core on transistors with sar_ctrl in d_cosim, eight levels
 .param dif7 = {(level7-512)*lsb}
 .param dif8 = {(level8-512)*lsb}
 
-* supplies, reference and mid-rail, the last two through 50 ohm
-vdd vdd 0 {vdd}
-vrefsrc vrefsrc 0 {vref}
-rref vrefsrc vref 50
-vcmsrc vcmsrc 0 {vcm}
-rcm vcmsrc vcm 50
-
-* 8 MHz clock with 1 ns edges, rising at 0
-vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-rclk clksrc clk 50
-
-* reset released in the low phase, so conversion 1 starts at 250 ns
-vrst rstsrc 0 pwl(0 0 190n 0 191n {vdd})
-rrst rstsrc rst_n 50
+* shaping on
 vnsen nsensrc 0 {vdd}
-rnsen nsensrc ns_en 50
 
 * Each level steps in cycle 8 of the conversion before its own, so it has settled long before sampling.
 vinp inpsrc 0 pwl(0 {vcm+dif1/2}
@@ -43,16 +27,6 @@ vinn innsrc 0 pwl(0 {vcm-dif1/2}
 + 5249n {vcm-dif3/2} 5250n {vcm-dif4/2} 7249n {vcm-dif4/2} 7250n {vcm-dif5/2}
 + 9249n {vcm-dif5/2} 9250n {vcm-dif6/2} 11249n {vcm-dif6/2} 11250n {vcm-dif7/2}
 + 13249n {vcm-dif7/2} 13250n {vcm-dif8/2})
-rinp inpsrc vinp 50
-rinn innsrc vinn 50
-
-xcore vinp vinn vref vcm clk smp_top smp_bot drv_en
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ share ns_clr cmp_en dcmp vdd 0 adc_core
-
-xlogic clk rst_n ns_en dcmp smp_top smp_bot drv_en
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 share ns_clr cmp_en
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sar_ctrl_cosim
 
 .control
 set num_threads=1

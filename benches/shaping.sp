@@ -1,11 +1,9 @@
 noosar shaping: three level pairs with shaping on, then again with shaping off
 
-.include $ROOT/cells/adc_core.spice
-.include $ROOT/rtl/sar_ctrl_cosim.spice
+.include $ROOT/benches/adc_harness.spice
 .include $ROOT/tests/cases/shaping_levels.spice
 
 * input levels as differential volts
-.param lsb = {2*vref/1024}
 .param dif1 = {(level1-512)*lsb}
 .param dif2 = {(level2-512)*lsb}
 .param dif3 = {(level3-512)*lsb}
@@ -27,25 +25,9 @@ noosar shaping: three level pairs with shaping on, then again with shaping off
 .csparam plain_code5 = {plain_code5}
 .csparam plain_code6 = {plain_code6}
 
-* supplies, reference and mid-rail, the last two through 50 ohm
-vdd vdd 0 {vdd}
-vrefsrc vrefsrc 0 {vref}
-rref vrefsrc vref 50
-vcmsrc vcmsrc 0 {vcm}
-rcm vcmsrc vcm 50
-
-* 8 MHz clock with 1 ns edges, rising at 0
-vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-rclk clksrc clk 50
-
-* reset released in the low phase, so conversion 1 starts at 250 ns
-vrst rstsrc 0 pwl(0 0 190n 0 191n {vdd})
-rrst rstsrc rst_n 50
-
 * Two instances of Icarus cannot share one ngspice run, so a single core converts the pairs twice.
 * ns_en falls in cycle 15 of conversion 6, after its share, and C_NS stays cleared from then on.
 vnsen nsensrc 0 pwl(0 {vdd} 12150n {vdd} 12151n 0)
-rnsen nsensrc ns_en 50
 
 * Each level steps in cycle 8 of the conversion before its own, as in the adc bench.
 vinp inpsrc 0 pwl(0 {vcm+dif1/2}
@@ -62,16 +44,6 @@ vinn innsrc 0 pwl(0 {vcm-dif1/2}
 + 13249n {vcm-dif1/2} 13250n {vcm-dif2/2} 15249n {vcm-dif2/2} 15250n {vcm-dif3/2}
 + 17249n {vcm-dif3/2} 17250n {vcm-dif4/2} 19249n {vcm-dif4/2} 19250n {vcm-dif5/2}
 + 21249n {vcm-dif5/2} 21250n {vcm-dif6/2})
-rinp inpsrc vinp 50
-rinn innsrc vinn 50
-
-xcore vinp vinn vref vcm clk smp_top smp_bot drv_en
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ share ns_clr cmp_en dcmp vdd 0 adc_core
-
-xlogic clk rst_n ns_en dcmp smp_top smp_bot drv_en
-+ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 share ns_clr cmp_en
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sar_ctrl_cosim
 
 .control
 set num_threads=1
