@@ -31,7 +31,7 @@ vinn innsrc 0 pwl(0 {vcm-dif1/2}
 .control
 set num_threads=1
 save data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
-+ xcore.share_i xcore.smp_top_i xcore.topl_p xcore.topl_n xcore.top_p xcore.top_n xcore.ns_p xcore.ns_n
++ xcore.share_i xcore.smp_top_i xcore.drv_en_i xcore.drv_en_b xcore.smp_bot_i xcore.smp_bot_b xcore.topl_p xcore.topl_n xcore.top_p xcore.top_n xcore.ns_p xcore.ns_n
 + xcore.bp9 xcore.bp8 xcore.bp7 xcore.bp6 xcore.bp5 xcore.bp4 xcore.bp3 xcore.bp2 xcore.bp1 xcore.bp0 xcore.bpt
 + xcore.bn9 xcore.bn8 xcore.bn7 xcore.bn6 xcore.bn5 xcore.bn4 xcore.bn3 xcore.bn2 xcore.bn1 xcore.bn0 xcore.bnt
 tran 1n 16.3u
@@ -67,27 +67,47 @@ while edge < 9
   let when = -1
   meas tran when when v(valid)=$&vhalf rise=$&edge
   if when lt 0
-    echo "Error: valid pulse $&edge missing"
+    echo "timing fault: valid pulse $&edge missing"
     let faults = faults + 1
   end
   if (edge gt 1) & (abs(when - previous - 2e-6) gt 2e-9)
-    echo "Error: valid pulse $&edge is not 16 cycles after the one before"
+    echo "timing fault: valid pulse $&edge is not 16 cycles after the one before"
     let faults = faults + 1
   end
   let previous = when
   let edge = edge + 1
 end
 
+* Timing faults are counted rather than echoed as errors, which would void the run.
+
 * share never overlaps the top switches
 let overlap = vecmax((v(xcore.share_i) gt vhalf) * (v(xcore.smp_top_i) gt vhalf))
 if overlap gt 0
-  echo "Error: share overlaps the top switches"
+  echo "timing fault: share overlaps the top switches"
+  let faults = faults + 1
+end
+
+* drivers and bottom TGs never on together, either polarity of either gate
+let drivers_on = (v(xcore.drv_en_i) gt vhalf) + (v(xcore.drv_en_b) lt vhalf)
+let gates_on = (v(xcore.smp_bot_i) gt vhalf) + (v(xcore.smp_bot_b) lt vhalf)
+let overlap = vecmax(drivers_on * gates_on)
+if overlap gt 0
+  echo "timing fault: drivers and bottom TGs on together"
   let faults = faults + 1
 end
 
 * no bottom plate moves during a share or within half a cycle after it
+* The window ends 7.5 ns before the drivers' release at the next falling edge, which is
+* allowed to move the plates.
+* Share gain (V_NS(n) - V_NS(n-1)) / (r(n) - V_NS(n-1)) is fitted over all eight shares,
+* because a single share is ill-conditioned where r(n) is close to V_NS(n-1). A share's own
+* ratio is printed only where r(n) - V_NS(n-1) is over 0.4 mV, 0.2 of the top-node LSB.
+let vtop = v(xcore.top_p) - v(xcore.top_n)
+let vns = v(xcore.ns_p) - v(xcore.ns_n)
 let pulse = 1
 let plate_move = 0
+let gain_num = 0
+let gain_den = 0
 while pulse < 9
   let share_on = -1
   let share_off = -1
@@ -95,9 +115,8 @@ while pulse < 9
   meas tran share_off when v(xcore.share_i)=$&vhalf fall=$&pulse
   if (share_on lt 0) | (share_off lt 0)
     echo "Error: share pulse $&pulse missing"
-    let faults = faults + 1
   end
-  let window_end = share_off + 62.5e-9
+  let window_end = share_off + 55e-9
   foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
     let swing = -1
     meas tran swing pp v(xcore.$plate) from=$&share_on to=$&window_end
@@ -105,12 +124,37 @@ while pulse < 9
       let plate_move = swing
     end
     if swing gt 0.1
-      echo "Error: $plate moves by $&swing V around share pulse $&pulse"
+      echo "timing fault: $plate moves by $&swing V around share pulse $&pulse"
       let faults = faults + 1
     end
   end
+
+  let before = share_on - 2e-9
+  let after = share_off + 20e-9
+  let residue = 1e9
+  let ns_before = 1e9
+  let ns_after = 1e9
+  meas tran residue find vtop at=$&before
+  meas tran ns_before find vns at=$&before
+  meas tran ns_after find vns at=$&after
+  if (residue gt 1e8) | (ns_before gt 1e8) | (ns_after gt 1e8)
+    echo "Error: no top or ns value around share pulse $&pulse"
+  end
+  let step_in = residue - ns_before
+  let step_out = ns_after - ns_before
+  let gain_num = gain_num + step_in * step_out
+  let gain_den = gain_den + step_in * step_in
+  if abs(step_in) gt 0.4e-3
+    let single_gain = step_out / step_in
+    echo "share_gain$&pulse = $&single_gain"
+  end
   let pulse = pulse + 1
 end
+if gain_den lt 1e-12
+  echo "Error: residues too small to fit the share gain"
+end
+let share_gain = gain_num / gain_den
+echo "share_gain = $&share_gain"
 
 * topl range over the run
 let topl_min_v = vecmin(v(xcore.topl_p))

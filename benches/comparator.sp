@@ -1,10 +1,12 @@
 noosar comparator: resolve time of a half-LSB input, supply currents, preamp gain
 
 .include $ROOT/cells/comparator.spice
+.include $ROOT/benches/top_lsb.spice
 
-* top common mode, half an LSB at the top nodes (0.5 x 2.344 mV x 32/34), gain test step
+* top common mode, half an LSB at the top nodes, gain test step
+* halflsb is set before the transient from vref and the attenuation of the top-node lane.
 .param vtop = 0.92
-.param halflsb = 1.1m
+.param halflsb = 1m
 .param gainstep = 2m
 
 * supplies, the comparator on its own source so that its current can be read
@@ -42,12 +44,33 @@ xclkbuf clk_nor 0 0 vddd vddd clk_latch sky130_fd_sc_hd__buf_2
 
 xdut top_p top_n ns_p ns_n clk_latch q qb vdda 0 comparator
 
+* top-node LSB lane on its own supply
+vddl vddl 0 {vdd}
+vrefl lane_vref 0 {vref}
+vbot lane_bot 0 dc {vref/2} ac 1
+xlane lane_bot vddl vcmsrc lane_vref lane_top_p lane_top_n top_lsb_lane
+
 * logic inputs on q and qb
 xloadq q 0 0 vddd vddd q_logic sky130_fd_sc_hd__buf_1
 xloadqb qb 0 0 vddd vddd qb_logic sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+
+* LSB at the top nodes, 2 vref / 1024 times the attenuation at this corner
+op
+let vref_now = v(lane_vref)
+set vref_text = "$&vref_now"
+ac lin 1 1meg 1meg
+let attenuation = (real(v(lane_top_p)) + real(v(lane_top_n))) / 2
+let lsb_top = 2 * $vref_text / 1024 * attenuation
+let half_value = lsb_top / 2
+set attenuation_value = "$&attenuation"
+set lsb_top_value = "$&lsb_top"
+set half_text = "$&half_value"
+alterparam halflsb = $half_text
+reset
+
 save v(clk_latch) v(q) v(qb) v(xdut.outp) v(xdut.outn) v(top_p) v(top_n) i(vdda) v(vdda)
 tran 0.05n 750n
 
@@ -113,7 +136,10 @@ if failed = 0
   let preamp_gain = (outhigh - outlow) / (inhigh - inlow)
   let preamp_ua = -1e6 * idle
   let latch_ua = -1e6 * (clocked - idle)
+  let top_attenuation = $attenuation_value
+  let lsb_top_mv = 1e3 * $lsb_top_value
   print resolve_pos_ns resolve_neg_ns resolve_ns preamp_gain preamp_ua latch_ua
+  print top_attenuation lsb_top_mv
 end
 .endc
 

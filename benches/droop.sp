@@ -1,10 +1,11 @@
 noosar droop: differential C_NS change over one 2 us conversion with the share switch open
 
 .include $ROOT/cells/comparator.spice
+.include $ROOT/benches/top_lsb.spice
 
-* one LSB at the top node, 2.344 mV from the input scaled by 32/34 for the top-plate parasitic
-.param lsb_top = {2 * vref / 1024 * 32 / 34}
-.param half = {0.25 * lsb_top}
+* quarter of the top-node LSB on each side of C_NS
+* half is set before the transient from vref and the attenuation of the top-node lane.
+.param half = 0.5m
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -61,6 +62,11 @@ xarray4 top_p4 top_n4 topl_p4 topl_n4 ns_p4 ns_n4
 xswitch4 top_p4 top_n4 ns_p4 ns_n4 vcm share share_b clr clr_b vdd 0 ns_switch
 xload4 top_p4 top_n4 ns_p4 ns_n4 latch_clk q4 qb4 vdd 0 comparator
 
+* top-node LSB lane
+vrefl lane_vref 0 {vref}
+vbot lane_bot 0 dc {vref/2} ac 1
+xlane lane_bot vdd vcm lane_vref lane_top_p lane_top_n top_lsb_lane
+
 * starting charge on C_NS, released at time zero
 .ic v(ns_p1)={vcm + half} v(ns_n1)={vcm - half}
 .ic v(ns_p2)={vcm - half} v(ns_n2)={vcm + half}
@@ -70,6 +76,21 @@ xload4 top_p4 top_n4 ns_p4 ns_n4 latch_clk q4 qb4 vdd 0 comparator
 .control
 set num_threads=1
 option reltol=1e-5
+
+* LSB at the top nodes, 2 vref / 1024 times the attenuation at this corner
+op
+let vref_now = v(lane_vref)
+set vref_text = "$&vref_now"
+ac lin 1 1meg 1meg
+let attenuation = (real(v(lane_top_p)) + real(v(lane_top_n))) / 2
+let lsb_top = 2 * $vref_text / 1024 * attenuation
+let quarter = lsb_top / 4
+set attenuation_value = "$&attenuation"
+set lsb_top_value = "$&lsb_top"
+set quarter_text = "$&quarter"
+alterparam half = $quarter_text
+reset
+
 save ns_p1 ns_n1 ns_p2 ns_n2 ns_p3 ns_n3 ns_p4 ns_n4
 tran 1n 2010n 0 5n
 
@@ -96,8 +117,10 @@ if missed gt 0
   quit 1
 end
 
-* in LSB at the top node, 2.206 mV
-let droop_lsb = worst / (2 * 1.2 / 1024 * 32 / 34)
-print droop_lsb
+* in LSB at the top node
+let droop_lsb = worst / $lsb_top_value
+let top_attenuation = $attenuation_value
+let lsb_top_mv = 1e3 * $lsb_top_value
+print droop_lsb top_attenuation lsb_top_mv
 .endc
 .end
