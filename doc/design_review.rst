@@ -93,8 +93,10 @@ part stands in ``signoff/pending``.
        0.5 the three margins of a pair add up to about 0.6 LSB, so the worst is 0.18 LSB by the
        loop's equations and 0.176 LSB as measured at the latch at typical.
      - shaping bench and its project row (code_misses at most 0), with the planted fault
-       ns_clear_inverted, which gives three misses. The share gain of every share in the adc deck
-       is not printed yet (``timing_rules_row``).
+       ns_clear_inverted, which gives three misses. The adc deck prints the gain of each share and
+       a fit over all eight, held to 0.45 to 0.55 at every corner by the project row share_gain
+       (0.500 at typical, 0.499 at slow, 0.483 at fast, schematic, ``signoff sim`` of the adc
+       bench at each corner).
    * - DR11
      - The tone of the SNDR run was open. A 1 fF error on the MSB gives about 64 dB with a 1 kHz
        tone but 75 dB with a 20 kHz tone, whose harmonics fall above the band.
@@ -123,20 +125,28 @@ part stands in ``signoff/pending``.
      - a pass could hide a timing fault
      - A project row holds timing_faults to 0, the window ends before the release, and the third
        rule is checked.
-     - not covered yet (``timing_rules_row``). The deck already fails its run on a share overlap
-       or a plate move.
+     - adc deck and the project row timing_faults (at most 0 at every corner). The plate window
+       now ends 7.5 ns before the drivers' release, and the largest plate move in it was 21 mV at
+       typical, 7 mV at slow and 35 mV at fast (schematic). The logic testbench will assert the
+       same rules (``noosar:spec:logic_bench``).
    * - DR15
      - Benches take the top-node attenuation as 32/34, where whole-circuit runs show 0.90 at
        typical and 0.86 at fast.
      - cosmetic, 5 to 10 %
      - Take VREF and the array's attenuation at the corner.
-     - not covered yet (``top_attenuation``).
+     - comparator and droop benches, which measure the attenuation with an AC run on a lane of
+       the array, sampler, ns_switch and comparator held off (benches/top_lsb.spice) and set the
+       half-LSB input and the droop's LSB from it and VREF. The lane gave 0.934 at -40 C and
+       0.911 at 125 C at typical, and 0.896 at fast (schematic array).
    * - DR16
      - g comes from two tail mirrors and two input pairs that mismatch independently, and the pole
        was measured without mismatch.
      - unmeasured margin
      - The coefficients bench over 30 fixed-seed samples at typical, as a project row.
-     - not covered yet (``residual_pole_mismatch``).
+     - project row residual_pole_mismatch, 30 fixed-seed samples of the coefficients bench at
+       typical. On the schematic array the pole ranged from 0.006 to 0.028, with a from 0.493 to
+       0.500 (sigma 0.0014), b from 0.498 to 0.524 (sigma 0.006) and g from 0.992 to 1.010
+       (sigma 0.005).
    * - DR17
      - With ns_en low the clear switch (about 25 kohm at slow on 1.3 pF) leaves part of the preamp's
        drain kick on C_NS when the latch fires, so plain-SAR mode can lose a code at a major carry.
