@@ -27,11 +27,14 @@ xcn mid share_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * C_NS clear
-* Static during reset or with shaping off, so it is small: about 25 kohm at slow on 1.3 pF.
-xrp ns clr_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn ns clr vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With shaping off it holds ns at vcm against the kick that a saturating trial couples from the
+* preamp's drains, up to 1.7 mV differential at slow, which must be gone when the next latch fires.
+* W 4 gives tau near 11 ns at slow where W 1 gave 38 ns and lost codes (plainsar bench, schematic).
+xrp ns clr_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS scaled with the PMOS, so the two keep their share of the clear over corners
+xrn ns clr vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends ns_switch_side
 
 .subckt ns_switch top_p top_n ns_p ns_n vcm share share_b clr clr_b vdd vss

@@ -24,10 +24,19 @@ same state at every clock edge, so each side sees the same load.
 
 ## Plain-SAR codes at slow with shaping off
 
-With ns_en low, 767.9 converts to 768 at slow, one code too high, while 255.9 and 511.9 are right.
-The run was the adc deck with ns_en tied low and the levels 255.9, 511.9 and 767.9 repeated over the
-eight conversions, in `signoff sim` at slow and typical. At slow all three conversions of 767.9
-gave 768; at typical every code was right. This is DR17 in doc/design_review.rst. The suspect is
-the C_NS clear switch, about 25 kohm at slow on 1.3 pF, which leaves part of the preamp's drain
-kick on ns after the saturating MSB trial. Not fixed yet: the clear switch is to be widened and
-the run kept as a bench (`plain_sar_slow` in the pending list).
+With ns_en low, the plainsar bench converted four of its eight levels one code off at slow on the
+schematic: 767.9 gave 768, 256.1 gave 255, 383.9 gave 384 and 640.1 gave 639. Typical was right.
+Each of these decisions is 0.1 LSB from its threshold and comes right after a trial that saturated
+the preamp, and each wrong decision repeats that trial's. The design review lists the case as DR17.
+
+When the main pair saturates, the preamp's outputs swing by about 0.68 V differential and kick ns
+through the ns pair's gate-drain capacitance. In that slow run ns_p - ns_n peaked at 1.7 mV in the
+MSB trial and at 1.3 mV after the swing back, and with the clear switch at W 1 (tau 38 ns on C_NS)
+0.45 mV was still there when the next latch fired. That is 0.21 LSB at the top node, against a
+residue of 0.15 LSB on 767.9. The preamp itself had nearly recovered by then. Its output differed
+from its gain times the sum of top and ns by about 0.02 LSB at the same instant, a tenth of the kick.
+
+Fix: the clear switch is four times wider (cells/ns_switch.spice, `xrp` and `xrn`). In the same
+bench tau drops to 11 ns, 0.01 mV is left at the latch edge and every code is right at typical,
+slow and fast. The added junction lowers a at typical from 0.4969 to 0.4965 (coefficients bench),
+far below the step of the C_NS trim unit, and raises the droop at fast from 0.00010 to 0.00018 LSB.
