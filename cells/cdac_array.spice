@@ -60,7 +60,7 @@ xbh topl vss cdac_unit
 xbi topl vss cdac_unit
 
 * C_NS, 32 units and the trim unit against C_top (32.9 units of array, switch junctions and
-* the main pair's gate), which puts a at 0.497 at typical in the coefficients bench
+* the main pair's gate), which puts a at 0.4965 at typical in the coefficients bench
 xna ns vss cdac_quad
 xnb ns vss cdac_quad
 xnc ns vss cdac_quad

@@ -151,5 +151,9 @@ part stands in ``signoff/pending``.
      - With ns_en low the clear switch (about 25 kohm at slow on 1.3 pF) leaves part of the preamp's
        drain kick on C_NS when the latch fires, so plain-SAR mode can lose a code at a major carry.
      - costs margin with shaping off
-     - Widen the clear switch about four times if the codes move.
-     - not covered yet (``plain_sar_slow``).
+     - The clear switch is four times wider (tau on C_NS near 11 ns at slow instead of 38 ns). The
+       measured kick was 1.7 mV differential at its peak, and the preamp's own recovery left only
+       about 0.02 LSB, so the switch was the cause (doc/failures.md).
+     - plainsar bench and its project row (code_misses at most 0 at every corner): eight levels
+       0.1 LSB from the major carries with ns_en low. Before the fix it gave 4 misses at slow,
+       after it none at typical, slow and fast (schematic).
