@@ -1,12 +1,14 @@
 # noosar build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all rtl sim test unit signoff clean
+.PHONY: all rtl layout plots sim test unit signoff clean
 
 all: rtl
 
@@ -25,6 +27,22 @@ build/rtl/sar_ctrl_hd.v build/rtl/sar_ctrl_hd.json &: rtl/sar_ctrl.sv scripts/sa
 build/rtl/sar_ctrl_hd.spice: build/rtl/sar_ctrl_hd.json scripts/hd_spice.tcl
 	tclsh scripts/hd_spice.tcl $< $(HD_SPICE) $@ sar_ctrl_hd
 
+# CDAC array, drawn from the kit's MIM generator
+layout: build/layout/cdac_array.gds
+
+# Magic goes on after a Tcl error, so the old GDS is removed first and its absence fails the rule
+build/layout/cdac_array.gds: layout/cdac_array.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) layout/cdac_array.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s $@
+
+# Pictures in doc/: cdac_array.png is drawn by scripts/layout_png.py from the built GDS
+plots: doc/cdac_array.png
+
+doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # Eight levels at typical, codes and their errors
 sim: rtl
 	signoff sim signoff/noosar.toml adc --corner typical
@@ -34,7 +52,7 @@ unit:
 	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl
 
 # Sign-off of every configuration, then the open items
-signoff: rtl
+signoff: rtl layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
