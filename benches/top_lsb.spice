@@ -18,10 +18,10 @@ xswitch top_p top_n ns_p ns_n vcm low high low high vdd 0 ns_switch
 xcomp top_p top_n ns_p ns_n low q qb vdd 0 comparator
 
 * routing from the array to the switch and comparator, estimate as in adc_core
-cwtopp top_p 0 10f
-cwtopn top_n 0 10f
-cwtoplp topl_p 0 5f
-cwtopln topl_n 0 5f
+cwtopp top_p 0 5f
+cwtopn top_n 0 5f
+cwtoplp topl_p 0 2f
+cwtopln topl_n 0 2f
 
 * DC paths for the floating nodes, far above the 130 kohm of C_top at 1 MHz
 rbtopp top_p vcm 1e12

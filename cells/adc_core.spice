@@ -1,4 +1,4 @@
-* adc_core: analog core with the kit-cell interface to the logic, estimated wire loads
+* adc_core: analog core with the kit-cell interface to the logic, estimated loads between blocks
 
 .include comparator.spice
 
@@ -52,36 +52,35 @@ xcomp top_p top_n ns_p ns_n clk_latch q qb vdd vss comparator
 * decision to the logic
 xdcmp q vss vss vdd vdd dcmp sky130_fd_sc_hd__buf_1
 
-* wire loads, estimates until the core is drawn
-* top and topl: routing across the array, about 1 % of C_top
-cwtopp top_p vss 10f
-cwtopn top_n vss 10f
-cwtoplp topl_p vss 5f
-cwtopln topl_n vss 5f
+* routing between the blocks, estimates
+* The array's own wiring is in its extraction, so these cover only the runs from the array's
+* edge to the switch, sampler, drivers and comparator, about 50 um each.
+cwtopp top_p vss 5f
+cwtopn top_n vss 5f
+cwtoplp topl_p vss 2f
+cwtopln topl_n vss 2f
 cwnsp ns_p vss 5f
 cwnsn ns_n vss 5f
-
-* bottom plates: metal3 plate to substrate (about 0.5 fF a unit) plus routing
-cwbp9 bp9 vss 12f
-cwbp8 bp8 vss 7f
-cwbp7 bp7 vss 4f
-cwbp6 bp6 vss 3f
+cwbp9 bp9 vss 2f
+cwbp8 bp8 vss 2f
+cwbp7 bp7 vss 2f
+cwbp6 bp6 vss 2f
 cwbp5 bp5 vss 2f
-cwbp4 bp4 vss 12f
-cwbp3 bp3 vss 7f
-cwbp2 bp2 vss 4f
-cwbp1 bp1 vss 3f
+cwbp4 bp4 vss 2f
+cwbp3 bp3 vss 2f
+cwbp2 bp2 vss 2f
+cwbp1 bp1 vss 2f
 cwbp0 bp0 vss 2f
 cwbpt bpt vss 2f
-cwbn9 bn9 vss 12f
-cwbn8 bn8 vss 7f
-cwbn7 bn7 vss 4f
-cwbn6 bn6 vss 3f
+cwbn9 bn9 vss 2f
+cwbn8 bn8 vss 2f
+cwbn7 bn7 vss 2f
+cwbn6 bn6 vss 2f
 cwbn5 bn5 vss 2f
-cwbn4 bn4 vss 12f
-cwbn3 bn3 vss 7f
-cwbn2 bn2 vss 4f
-cwbn1 bn1 vss 3f
+cwbn4 bn4 vss 2f
+cwbn3 bn3 vss 2f
+cwbn2 bn2 vss 2f
+cwbn1 bn1 vss 2f
 cwbn0 bn0 vss 2f
 cwbnt bnt vss 2f
 
