@@ -40,3 +40,16 @@ Fix: the clear switch is four times wider (cells/ns_switch.spice, `xrp` and `xrn
 bench tau drops to 11 ns, 0.01 mV is left at the latch edge and every code is right at typical,
 slow and fast. The added junction lowers a at typical from 0.4969 to 0.4965 (coefficients bench),
 far below the step of the C_NS trim unit, and raises the droop at fast from 0.00010 to 0.00018 LSB.
+
+## LSB half light in the extracted array
+
+Once the benches simulated the drawn array, the plainsar bench converted 768.1, 256.1 and 640.1
+one code low at typical and fast (768.1 was right at slow), where the schematic array gave every
+code right. The decisions concerned are the first after a 32-code carry, so the fault sits in the
+weights rather than in the comparator.
+
+Magic's capacitance-only extraction adds to every unit a coupling from its top metal to its own
+metal3 plate, about 2.2 fF beside the 34.4 fF of the kit's capacitor. The MSB units, whose top is
+joined by a metal5 line over each row, get 2.32 fF a unit, and the LSB units 2.10 fF. In the array
+bench at typical bit 4 reads 15.90 MSB units and the bridge ratio 0.031156, so the LSB half
+weighs 0.95 % light at top and each 32-code carry is about 0.3 LSB wide.
