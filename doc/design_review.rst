@@ -117,7 +117,10 @@ part stands in ``signoff/pending``.
      - blocks the extracted rows
      - signoff/cdac_array.toml of kind analog with DRC, LVS and its locked row, the layout key in
        noosar.toml, and a planted layout fault.
-     - not covered yet (``cdac_array_layout``).
+     - signoff/cdac_array.toml, which holds layout/cdac_array.tcl to the kit's DRC, to LVS against
+       cells/cdac_array.spice and to ntf_zero of the extracted array alone (benches/array.sp). The
+       planted fault msb_unit_on_bit8 moves one MSB unit to bit 8 and fails LVS. signoff/noosar.toml
+       gives the array its layout, so every bench simulates the extraction.
    * - DR14
      - The adc deck prints timing_faults and plate_move_v but no row holds them, and the plate
        window ends on the drivers' release edge. The third charge rule is not checked on
