@@ -39,13 +39,13 @@ blocks goes through a sky130_fd_sc_hd cell.
 | Block | File | Content |
 |---|---|---|
 | sampler | cells/sampler.spice | 22 bottom-plate TGs, top reset to VREF, topl reset to VCM, all LVT |
-| cdac_array | cells/cdac_array.spice | both sides of the split array with C_NS (32 units and a trim unit) |
+| cdac_array | cells/cdac_array.spice, layout/cdac_array.tcl | both sides of the split array with C_NS (32 units and a trim unit), drawn in Magic |
 | cdac_driver | cells/cdac_driver.spice | 22 tri-state inverters from VREF with LVT pull-ups |
 | ns_switch | cells/ns_switch.spice | T-switch from top to C_NS with a clamped middle node, and the C_NS clear switch |
 | preamp | cells/preamp.spice | main and ns NMOS pairs into shared res_high_po loads, resistor-defined bias |
 | latch | cells/latch.spice | StrongARM latch with kickback cancellation and a set-reset hold |
 | comparator | cells/comparator.spice | preamp and latch with estimated wire loads |
-| adc_core | cells/adc_core.spice | the analog core with its kit-cell interface and estimated wire loads |
+| adc_core | cells/adc_core.spice | the analog core with its kit-cell interface and estimated wire loads between blocks |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencer, SAR register and output register |
 
 ## Ports
@@ -102,25 +102,30 @@ reasons, in `signoff/pending`, which CI prints.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches
-at the three corners and a 30-sample mismatch run, holds every figure to the specification's limits
-(signoff/noosar.limits.toml, a locked copy that is never edited here), and plants the faults under
-tests/faults/ in a copy of the tree. Only a run whose last line is SIGNOFF PASS is signed off. While
-rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
+at the three corners and the 30-sample mismatch runs, holds every figure to the specification's
+limits, and plants the faults under tests/faults/ in a copy of the tree. There are two
+configurations. signoff/noosar.toml judges the whole design against signoff/noosar.limits.toml,
+and signoff/cdac_array.toml judges the drawn array alone (DRC, LVS and its NTF zero) against
+signoff/cdac_array.limits.toml. Both limits files are locked copies that are never edited here.
+Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
+the last line is SIGNOFF OPEN.
 
 ## Building and testing
 
-Two commands do everything on a fresh machine:
+These commands build and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the CDAC array in Magic into build/layout/cdac_array.gds |
+| `make plots` | draws doc/cdac_array.png from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make sim` | converts the eight test levels at typical on transistors and prints each code and its error |
-| `make test` | builds the logic from source, runs the project's own tests of its measurement scripts, runs `signoff run` on every configuration in signoff/, and prints `signoff/pending` |
+| `make test` | builds the logic and the layout from source, runs the project's own tests of its measurement scripts, runs `signoff run` on every configuration in signoff/ (noosar.toml and cdac_array.toml), and prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages it uses, checks that the tools below are present, and calls
 `make test`. It prints its wall time.
 
 The tools are those of the machine image: ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys with
-read_slang, tclsh 8.6 with tcllib, make, and the sky130A PDK under `$PDK_ROOT`.
+read_slang, Magic, tclsh 8.6 with tcllib, make, and the sky130A PDK under `$PDK_ROOT`.
 
 ### Run times
 
@@ -136,8 +141,9 @@ in signoff/noosar.toml leaves several times its measured run time.
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl and its d_cosim wrapper |
+| layout/ | the Magic script that draws the CDAC array |
 | benches/ | ngspice decks and the power command bench |
 | scripts/ | synthesis, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design failures met |
+| doc/ | the design review table, the design failures met and the array's layout picture |
