@@ -43,12 +43,6 @@ set floorplan {
 }
 set trim_slots {{5 11} {5 10}}
 
-# Row gaps where metal5 joins the topl and ns column straps. Top is joined along every MSB row
-# instead, because metal5 in a gap lies over the bottom plates on both sides of it, and a line
-# over each row covers every MSB unit alike.
-set metal5_gaps {topl 4 topl 7 ns 12}
-set top_rows {0 1 2}
-
 set columns 11
 set rows [llength $floorplan]
 set total_columns [expr {2 * $columns + 2}]
@@ -257,98 +251,89 @@ foreach side {p n} {
                 incr end
             }
             if {$net ne ""} {
-                draw_in metal4 $gx [expr {$row + 1}] [expr {$cap_x - $strap_half}] [expr {-$top_y}] \
-                    [expr {$cap_x + $strap_half}] [expr {($end - $row) * $pitch_y + $top_y}]
+                draw_in metal4 $gx [expr {$row + 1}] [expr {$cap_x - $strap_half}] [expr {-$plate_y}] \
+                    [expr {$cap_x + $strap_half}] [expr {($end - $row) * $pitch_y + $plate_y}]
             }
             set row [expr {$end + 1}]
         }
     }
 }
 
-# Straps joined on metal5 along a row gap, through via4 between the capacitors,
-# because via4 cannot stack on the MIM contact
-
-proc via4_in_gap {gx gy from} {
-    global cap_x strap_half via4_half pitch_y
-    set middle [expr {$pitch_y / 2}]
-    if {$from eq "below"} {
-        draw_in metal4 $gx $gy [expr {$cap_x - $strap_half}] 0 [expr {$cap_x + $strap_half}] [expr {$middle + $via4_half}]
-    } else {
-        draw_in metal4 $gx $gy [expr {$cap_x - $strap_half}] [expr {$middle - $via4_half}] \
-            [expr {$cap_x + $strap_half}] $pitch_y
-    }
-    draw_in via4 $gx $gy [expr {$cap_x - $via4_half}] [expr {$middle - $via4_half}] \
-        [expr {$cap_x + $via4_half}] [expr {$middle + $via4_half}]
-}
-
-foreach side {p n} {
-    foreach {net gap} $metal5_gaps {
-        set gy [expr {$gap + 1}]
-        set reach {}
-        for {set column 0} {$column < $columns} {incr column} {
-            set gx [side_column $side $column]
-            if {[top_net $column $gap] eq $net} {
-                via4_in_gap $gx $gy below
-            } elseif {[top_net $column [expr {$gap + 1}]] eq $net} {
-                via4_in_gap $gx $gy above
-            } else {
-                continue
-            }
-            lappend reach [expr {[lindex [origin $gx $gy] 0] + [facing $gx] * $cap_x}]
-        }
-        set reach [lsort -real $reach]
-        set y [expr {($gy + 0.5) * $pitch_y}]
-        set bounds [list [expr {[lindex $reach 0] - $metal5_half}] [expr {$y - $metal5_half}] \
-            [expr {[lindex $reach end] + $metal5_half}] [expr {$y + $metal5_half}]]
-        draw metal5 {*}$bounds
-        if {![info exists port(${net}_$side)]} {
-            set port(${net}_$side) [list metal5 $bounds]
-        }
-    }
-}
-
-# MSB columns joined along each row: metal4 into the gap on each top plate's open side, via4
-# there, and metal5 along the row over every unit, stopping 0.8 um from the centre line (met5.2)
+# Every row of units joined on metal5: metal4 into the gap on each top plate's open side, via4
+# there, and metal5 along the row over every unit. Magic counts metal5 over a unit's pad and
+# plate as top to that unit's own bottom plate, so every unit of every net gets the same line,
+# from its via to halfway across the gap beyond its pad, and the line breaks at a dummy. At the
+# centre line it stops 0.8 um short (met5.2).
 
 proc plate_gap_via {gx gy} {
     global plate_x gap_plates via4_half cap_x
     set x [expr {-$plate_x - $gap_plates / 2}]
     draw_in metal4 $gx $gy [expr {$x - $via4_half}] -$via4_half $cap_x $via4_half
     draw_in via4 $gx $gy [expr {$x - $via4_half}] -$via4_half [expr {$x + $via4_half}] $via4_half
-    return [expr {[lindex [origin $gx $gy] 0] + [facing $gx] * $x}]
 }
+
+set via_reach [expr {$plate_x + $gap_plates / 2 + $via4_half + 0.12}]
+set pad_reach [expr {$plate_x + $gap_pads / 2}]
+set inner_reach [expr {$plate_x - 0.60}]
 
 foreach side {p n} {
     set sign [expr {$side eq "p" ? 1 : -1}]
-    set inner [lindex [origin [side_column $side [expr {$columns - 1}]] 0] 0]
-    set inner [expr {$inner + $sign * ($plate_x - 0.60 - $via4_half - 0.12)}]
-    foreach row $top_rows {
+    for {set row 0} {$row < $rows} {incr row} {
         set gy [expr {$row + 1}]
-        set reach [list $inner]
-        for {set column 0} {$column < $columns} {incr column} {
-            if {[top_net $column $row] eq "top"} {
-                lappend reach [plate_gap_via [side_column $side $column] $gy]
-            }
-        }
-        set reach [lsort -real $reach]
         set y [expr {$gy * $pitch_y}]
-        set edge [expr {$via4_half + 0.12}]
-        set bounds [list [expr {[lindex $reach 0] - $edge}] [expr {$y - $metal5_half}] \
-            [expr {[lindex $reach end] + $edge}] [expr {$y + $metal5_half}]]
-        draw metal5 {*}$bounds
-        set port(top_$side) [list metal5 $bounds]
+        set net ""
+        for {set column 0} {$column <= $columns} {incr column} {
+            set unit_net [expr {$column < $columns ? [top_net $column $row] : ""}]
+            if {$unit_net ne $net && $net ne ""} {
+                set bounds [list [expr {min($from, $to)}] [expr {$y - $metal5_half}] \
+                    [expr {max($from, $to)}] [expr {$y + $metal5_half}]]
+                draw metal5 {*}$bounds
+                set port(${net}_$side) [list metal5 $bounds]
+            }
+            set start [expr {$unit_net ne $net}]
+            set net $unit_net
+            if {$net eq ""} {
+                continue
+            }
+
+            # the unit's own stretch, from its via to the middle of the gap beyond its pad
+            set gx [side_column $side $column]
+            plate_gap_via $gx $gy
+            set ox [lindex [origin $gx $gy] 0]
+            set reach $pad_reach
+            if {$column == $columns - 1} {
+                set reach $inner_reach
+            }
+            set ends [list [expr {$ox - [facing $gx] * $via_reach}] [expr {$ox + [facing $gx] * $reach}]]
+            set ends [lsort -real $ends]
+            if {$sign < 0} {
+                set ends [lreverse $ends]
+            }
+            if {$start} {
+                set from [lindex $ends 0]
+            }
+            set to [lindex $ends 1]
+        }
     }
 }
 
-# Bridge plates on top: the two pads joined on metal4, then metal5 from the lower pad over the
-# dummies under it down to the line over the top MSB row, clear of every topl plate
+# Bridge plates on top: the two pads joined on metal4, then metal4 down into the gap under the
+# lower one and across to a via4 in the plate gap beside it, and metal5 from there over the
+# dummies down to the line over the top MSB row. The via sits 1.6 um below the topl line
+# over the bridge's row (met5.2).
 
 foreach side {p n} {
     set gx [side_column $side 5]
+    set x [expr {-$plate_x - $gap_plates / 2}]
+    set via_top [expr {-$metal5_half - 1.60 - 0.12}]
+    set via_bottom [expr {$via_top - 2 * $via4_half}]
     draw_in metal4 $gx 5 $pad_left $pad_y $pad_right [expr {$pitch_y - $pad_y}]
-    draw_in metal4 $gx 5 1.60 -2.00 $pad_right -0.60
-    draw_in via4 $gx 5 1.67 -2.00 2.85 -0.82
-    draw_in metal5 $gx 5 1.45 [expr {-2 * $pitch_y - $metal5_half}] 3.05 -0.70
+    draw_in metal4 $gx 5 $pad_left -3.10 $pad_right 0
+    draw_in metal4 $gx 5 $x -3.10 $pad_right -2.50
+    draw_in metal4 $gx 5 [expr {$x - $via4_half}] $via_bottom [expr {$x + $via4_half}] $via_top
+    draw_in via4 $gx 5 [expr {$x - $via4_half}] $via_bottom [expr {$x + $via4_half}] $via_top
+    draw_in metal5 $gx 5 [expr {$x - $metal5_half}] [expr {-2 * $pitch_y}] \
+        [expr {$x + $metal5_half}] [expr {$via_top + 0.12}]
 }
 
 # Bottom plates: a metal2 track for each net of a row, to a metal1 collector under the ring's
