@@ -38,7 +38,7 @@ set floorplan {
     "v v v v v B v v v v v"
     "d d d d d d d d d d d"
     "9 9 8 9 8 d 7 6 9 8 9"
-    "9 9 8 9 7 5 7 9 8 9 9"
+    "8 9 9 9 7 5 7 9 9 9 8"
     "8 9 7 9 8 d 9 6 9 8 9"
 }
 set trim_slots {{5 11} {5 10}}
@@ -318,9 +318,10 @@ foreach side {p n} {
 }
 
 # Bridge plates on top: the two pads joined on metal4, then metal4 down into the gap under the
-# lower one and across to a via4 in the plate gap beside it, and metal5 from there over the
-# dummies down to the line over the top MSB row. The via sits 1.6 um below the topl line
-# over the bridge's row (met5.2).
+# lower one and across to a via4 in the plate gap beside it, and metal5 from there back over
+# the middle of the dummies under the bridge down to the line over the middle MSB row. The via
+# sits 1.6 um below the topl line over the bridge's row (met5.2), and the metal5 keeps off the
+# MSB plates beside those dummies, where it would add to their bits.
 
 foreach side {p n} {
     set gx [side_column $side 5]
@@ -332,8 +333,9 @@ foreach side {p n} {
     draw_in metal4 $gx 5 $x -3.10 $pad_right -2.50
     draw_in metal4 $gx 5 [expr {$x - $via4_half}] $via_bottom [expr {$x + $via4_half}] $via_top
     draw_in via4 $gx 5 [expr {$x - $via4_half}] $via_bottom [expr {$x + $via4_half}] $via_top
-    draw_in metal5 $gx 5 [expr {$x - $metal5_half}] [expr {-2 * $pitch_y}] \
-        [expr {$x + $metal5_half}] [expr {$via_top + 0.12}]
+    draw_in metal5 $gx 5 [expr {$x - $metal5_half}] [expr {$via_top + 0.12 - 2 * $metal5_half}] \
+        $metal5_half [expr {$via_top + 0.12}]
+    draw_in metal5 $gx 5 -$metal5_half [expr {-3 * $pitch_y}] $metal5_half [expr {$via_top + 0.12}]
 }
 
 # Bottom plates: a metal2 track for each net of a row, to a metal1 collector under the ring's
