@@ -5,9 +5,12 @@ set trim 1
 
 # Gaps between unit plates, um. capm.11 keeps a capacitor 1.34 um from any metal3 that is not
 # its own plate, which the unit's 1.66 um of plate on its pad side already gives, and a via4
-# between two top plates needs 0.4 um to each (m4.5b).
+# between two top plates needs 0.4 um to each (m4.5b). The pads at the centre line sit 2 um
+# apart, so that the P and N lines over them can each end 0.2 um past their plates, as over
+# every other pad gap, and still keep 1.6 um apart (met5.2).
 set gap_pads 0.40
 set gap_plates 1.20
+set gap_centre 2.00
 set pitch_y 5.60
 
 # Floorplan of the P side, top row first, outer column on the left
@@ -20,8 +23,12 @@ set pitch_y 5.60
 #   r     trim slot, ns to vss when used, else a dummy
 #   d     dummy, both plates on vss
 # The MSB half is point-symmetric about b5, so a linear gradient in either direction moves no
-# bit's weight, and the LSB half repeats the pattern around b0. Each MSB row holds its bits in
-# about the share of the whole half, because a middle-row unit has top plates on both sides.
+# bit's weight, and the LSB half repeats the pattern around b0.
+# A bit's metal2 track couples to the capm of every unit it passes under, about 0.013 fF a
+# unit in Magic's extraction, and a middle-row unit extracts about 0.05 fF above an outer-row
+# one. Bit 9 has the shortest tracks for its count, so it takes most of the middle row. This
+# arrangement came from the weight of each MSB position, measured by moving b5 through them,
+# and gave MSB strays within 0.04 fF in the array bench at typical.
 # Ballast rows keep the LSB plates away from top and ns, dummy rows keep topl away from top
 # (where it would add to the bridge) and from ns, and dummies keep the bridge's plate, on top,
 # away from every bit.
@@ -37,9 +44,9 @@ set floorplan {
     "v v v v v B v v v v v"
     "v v v v v B v v v v v"
     "d d d d d d d d d d d"
-    "9 9 8 9 8 d 7 6 9 8 9"
-    "8 9 9 9 7 5 7 9 9 9 8"
-    "8 9 7 9 8 d 9 6 9 8 9"
+    "8 9 7 9 9 d 6 8 8 7 9"
+    "9 9 8 9 9 5 9 9 8 9 9"
+    "9 7 8 8 6 d 9 9 7 9 8"
 }
 set trim_slots {{5 11} {5 10}}
 
@@ -94,7 +101,14 @@ set column_x {}
 set x 0
 for {set gx 0} {$gx < $total_columns} {incr gx} {
     lappend column_x $x
-    set x [expr {$x + 2 * $plate_x + ([mirrored $gx] ? $gap_plates : $gap_pads)}]
+    if {$gx == $columns} {
+        set gap $gap_centre
+    } elseif {[mirrored $gx]} {
+        set gap $gap_plates
+    } else {
+        set gap $gap_pads
+    }
+    set x [expr {$x + 2 * $plate_x + $gap}]
 }
 
 proc origin {gx gy} {
@@ -262,8 +276,7 @@ foreach side {p n} {
 # Every row of units joined on metal5: metal4 into the gap on each top plate's open side, via4
 # there, and metal5 along the row over every unit. Magic counts metal5 over a unit's pad and
 # plate as top to that unit's own bottom plate, so every unit of every net gets the same line,
-# from its via to halfway across the gap beyond its pad, and the line breaks at a dummy. At the
-# centre line it stops 0.8 um short (met5.2).
+# from its via to halfway across the gap beyond its pad, and the line breaks at a dummy.
 
 proc plate_gap_via {gx gy} {
     global plate_x gap_plates via4_half cap_x
@@ -274,7 +287,6 @@ proc plate_gap_via {gx gy} {
 
 set via_reach [expr {$plate_x + $gap_plates / 2 + $via4_half + 0.12}]
 set pad_reach [expr {$plate_x + $gap_pads / 2}]
-set inner_reach [expr {$plate_x - 0.60}]
 
 foreach side {p n} {
     set sign [expr {$side eq "p" ? 1 : -1}]
@@ -300,11 +312,7 @@ foreach side {p n} {
             set gx [side_column $side $column]
             plate_gap_via $gx $gy
             set ox [lindex [origin $gx $gy] 0]
-            set reach $pad_reach
-            if {$column == $columns - 1} {
-                set reach $inner_reach
-            }
-            set ends [list [expr {$ox - [facing $gx] * $via_reach}] [expr {$ox + [facing $gx] * $reach}]]
+            set ends [list [expr {$ox - [facing $gx] * $via_reach}] [expr {$ox + [facing $gx] * $pad_reach}]]
             set ends [lsort -real $ends]
             if {$sign < 0} {
                 set ends [lreverse $ends]
