@@ -64,33 +64,55 @@ blocks goes through a sky130_fd_sc_hd cell.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the `signoff run
-signoff/noosar.toml` inside one `.ci/run` of this revision in a clean clone. The logs of each
-bench are in build/signoff/noosar/spec/ after such a run. Corners are
-typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
-1.98 V, 125 C, resistors and capacitors low).
+The figures below come from `signoff run` of signoff/noosar.toml and signoff/cdac_array.toml on
+this revision (the run whose logs are in build/signoff/ after `make signoff`). The CDAC array is
+drawn, and every bench simulates its Magic extraction (capacitance only). Every other block is
+simulated from its schematic, with estimated wire loads for the routing between blocks. Corners
+are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
+(ff, 1.98 V, 125 C, resistors and capacitors low).
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 1.10 LSB | schematic, whole circuit |
-| NTF zero b (coefficients) | 0.46 to 0.54 | 0.512 | 0.510 | 0.514 | schematic array |
-| residual pole abs(b - g a) (coefficients) | 0.05 | 0.015 | 0.013 | 0.017 | schematic array |
-| share coefficient a (coefficients) | | 0.497 | 0.498 | 0.496 | schematic array |
+| worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | whole circuit, extracted array |
+| NTF zero b (coefficients) | 0.46 to 0.54 | 0.510 | 0.508 | 0.511 | extracted array |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.011 | 0.009 | 0.012 | extracted array |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.026 | | | extracted array |
+| share coefficient a (coefficients) | | 0.499 | 0.499 | 0.499 | extracted array |
 | ns pair gain g (coefficients) | | 1.000 | 1.000 | 1.000 | schematic |
-| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.0001 LSB | schematic array |
-| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.500 | 0.500 | 0.498 | whole circuit, extracted array |
+| timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted array |
+| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00016 LSB | extracted array |
+| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic, half LSB from the extracted array's attenuation |
 | preamp gain (comparator) | | | 8.3 at -40 C, 6.5 at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
-| total power (power) | 150 uW | 47.1 uW | | | schematic, logic on the kit's transistor netlists |
-| codes unlike the expected ones, three level pairs with shaping on and off (shaping, project row) | 0 | 0 of 12 | | | schematic, whole circuit |
-| topl range over the run (adc) | | 0.139 to 1.385 V | 0.137 to 1.384 V | 0.141 to 1.373 V | schematic, whole circuit |
+| total power (power) | 150 uW | 47.7 uW | | | whole circuit, extracted array, logic on the kit's transistor netlists |
+| codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
+| codes unlike floor(level) next to the major carries, shaping off (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
+| topl range over the run (adc) | | 0.145 to 1.381 V | 0.142 to 1.378 V | 0.148 to 1.371 V | whole circuit, extracted array |
+| NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | extracted array |
+| array area with its dummies (cdac_array.toml, LVS) | | 14,236 um2 | | | extracted array |
+
+The drawn array passes the kit's DRC and LVS against cells/cdac_array.spice, and its planted fault
+(one MSB unit strapped to bit 8) fails LVS. In its own bench at typical the LSB half lies within
+0.09 % of its ideal weights, the bridge ratio is 0.031277 against 1/32, and the MSB bits lie within
+0.03 fF of their counts of mean units. The C_NS trim stays at one unit. With the extraction a moved
+from 0.4965 to 0.4987 and b from 0.5125 to 0.5097 at typical, and a second trim unit would take a
+about 0.008 lower, further from 0.5.
+
+The comparator and droop benches take their LSB at the top node from VREF and the attenuation of
+the array with everything that loads top, measured in the same run: 0.927 (-40 C) and 0.910
+(125 C) at slow, and 0.886 at fast, so one LSB is 2.17, 2.13 and 2.08 mV there.
 
 The shaping row guards the noise-shaping path itself. Its level pairs are chosen so that the
 previous conversion's share lifts the second code of each pair by one (262.80 converts to 263 with
 shaping on and to 262 with it off), with about 0.18 LSB of margin at worst, which is close to the
 most a pair allows with a near 0.5. The row is the project's own and is not in the locked limits.
+The plainsar row does the same for the plain SAR (ns_en low), with levels 0.1 LSB on either side
+of the carries at 256, 384, 512, 640 and 768, each right after a trial that saturates the preamp.
+It holds both the C_NS clear switch (doc/failures.md, plain-SAR codes) and the drawn array's weights
+at the major carries to 0.1 LSB.
 
-The power at typical splits into 35.0 uW from VDD for the analog core, 2.0 uW from VREF, no net
+The power at typical splits into 35.0 uW from VDD for the analog core, 2.6 uW from VREF, no net
 draw from VCM, and 10.1 uW for sar_ctrl on sky130_fd_sc_hd cells with the recorded decisions of
 one conversion replayed.
 

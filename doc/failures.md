@@ -53,3 +53,30 @@ metal3 plate, about 2.2 fF beside the 34.4 fF of the kit's capacitor. The MSB un
 joined by a metal5 line over each row, get 2.32 fF a unit, and the LSB units 2.10 fF. In the array
 bench at typical bit 4 reads 15.90 MSB units and the bridge ratio 0.031156, so the LSB half
 weighs 0.95 % light at top and each 32-code carry is about 0.3 LSB wide.
+
+Attempts, each judged with the array bench and the plainsar bench on the extracted array:
+
+| Attempt | Change in layout/cdac_array.tcl | Bit 4, units | Bridge ratio | MSB strays b9 to b5, fF | plainsar misses |
+|---|---|---|---|---|---|
+| before | metal5 over the MSB rows only | 15.896 | 0.031156 | -0.15 +0.04 +0.12 +0.03 -0.05 | 3 (typical, fast), 2 (slow) |
+| 1 | the same metal5 line over every unit row, broken at dummies, straps to the plate edge | 16.010 | 0.031145 | -0.18 -0.01 +0.12 +0.08 -0.02 | 1 at typical |
+| 2 | the bridge's metal5 taken over the dummies to the middle MSB row, two middle-row MSB units moved | 16.009 | 0.031287 | -0.20 -0.02 +0.11 +0.07 +0.04 | 2 at every corner (767.9 and 511.9 one code high) |
+| 3 | a 2 um centre gap so that the inner column gets the full line, and the MSB positions chosen by their measured weights | 16.014 | 0.031277 | -0.02 +0.02 -0.03 +0.01 +0.03 | 0 at every corner |
+
+After the second attempt the LSB half and the bridge lie within 0.15 % of their ideal weights, and
+what is left is bit 9, about 0.2 fF (0.17 LSB) light against the mean MSB unit. Its inner-column
+units lose part of their metal5 cover, because the line has to stop 0.6 um short of the centre line.
+The shaping bench, whose margins are 0.18 to 0.20 LSB, then converts 781.80 to 782 with shaping
+off.
+
+The inner column was only a small part of it (b9 went from -0.20 to -0.16 fF). The rest came from
+the bottom-plate tracks on metal2, which couple to the capacitor plate of every top unit they pass
+under, about 0.013 fF a unit, and from the middle MSB row, whose units extract about 0.05 fF
+above the outer rows' units. Bit 9 has the shortest tracks for its count. The third attempt
+measured each of the 30 MSB positions by moving b5 through them, fitted position weights and
+track crossings to those runs (within 0.013 fF), and took the best of the point-symmetric
+arrangements that the fit ranked first. The strays are the same in fF at every corner.
+
+The same work found that the earlier MSB floorplan was not common centroid, although its comment
+said so (the x centroids of b8, b7 and b6 were 4.75, 4.5 and 7.0 columns against 5.0 for the other
+bits). The floorplan of the third attempt puts every bit's centroid on b5.
