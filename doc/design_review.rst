@@ -159,4 +159,5 @@ part stands in ``signoff/pending``.
        about 0.02 LSB, so the switch was the cause (doc/failures.md).
      - plainsar bench and its project row (code_misses at most 0 at every corner): eight levels
        0.1 LSB from the major carries with ns_en low. Before the fix it gave 4 misses at slow,
-       after it none at typical, slow and fast (schematic).
+       after it none at typical, slow and fast, on the schematic array and again on the extracted one
+       once its MSB strays were balanced (doc/failures.md, LSB half light in the extracted array).

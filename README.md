@@ -107,8 +107,8 @@ The shaping row guards the noise-shaping path itself. Its level pairs are chosen
 previous conversion's share lifts the second code of each pair by one (262.80 converts to 263 with
 shaping on and to 262 with it off), with about 0.18 LSB of margin at worst, which is close to the
 most a pair allows with a near 0.5. The row is the project's own and is not in the locked limits.
-The plainsar row does the same for the plain SAR (ns_en low), with levels 0.1 LSB on either side
-of the carries at 256, 384, 512, 640 and 768, each right after a trial that saturates the preamp.
+The plainsar row does the same for the plain SAR (ns_en low), with eight levels 0.1 LSB from the
+carries at 256, 384, 512, 640 and 768, each right after a trial that saturates the preamp.
 It holds both the C_NS clear switch (doc/failures.md, plain-SAR codes) and the drawn array's weights
 at the major carries to 0.1 LSB.
 
