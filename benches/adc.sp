@@ -2,31 +2,10 @@ noosar adc: whole core on transistors with sar_ctrl in d_cosim, eight levels
 
 .include $ROOT/benches/adc_harness.spice
 .include $ROOT/tests/cases/adc_levels.spice
-
-* input levels as differential volts
-.param dif1 = {(level1-512)*lsb}
-.param dif2 = {(level2-512)*lsb}
-.param dif3 = {(level3-512)*lsb}
-.param dif4 = {(level4-512)*lsb}
-.param dif5 = {(level5-512)*lsb}
-.param dif6 = {(level6-512)*lsb}
-.param dif7 = {(level7-512)*lsb}
-.param dif8 = {(level8-512)*lsb}
+.include $ROOT/benches/eight_levels.spice
 
 * shaping on
 vnsen nsensrc 0 {vdd}
-
-* Each level steps in cycle 8 of the conversion before its own, so it has settled long before sampling.
-vinp inpsrc 0 pwl(0 {vcm+dif1/2}
-+ 1249n {vcm+dif1/2} 1250n {vcm+dif2/2} 3249n {vcm+dif2/2} 3250n {vcm+dif3/2}
-+ 5249n {vcm+dif3/2} 5250n {vcm+dif4/2} 7249n {vcm+dif4/2} 7250n {vcm+dif5/2}
-+ 9249n {vcm+dif5/2} 9250n {vcm+dif6/2} 11249n {vcm+dif6/2} 11250n {vcm+dif7/2}
-+ 13249n {vcm+dif7/2} 13250n {vcm+dif8/2})
-vinn innsrc 0 pwl(0 {vcm-dif1/2}
-+ 1249n {vcm-dif1/2} 1250n {vcm-dif2/2} 3249n {vcm-dif2/2} 3250n {vcm-dif3/2}
-+ 5249n {vcm-dif3/2} 5250n {vcm-dif4/2} 7249n {vcm-dif4/2} 7250n {vcm-dif5/2}
-+ 9249n {vcm-dif5/2} 9250n {vcm-dif6/2} 11249n {vcm-dif6/2} 11250n {vcm-dif7/2}
-+ 13249n {vcm-dif7/2} 13250n {vcm-dif8/2})
 
 .control
 set num_threads=1

@@ -2,16 +2,7 @@ noosar plainsar: eight levels next to the major carries with shaping off, whole 
 
 .include $ROOT/benches/adc_harness.spice
 .include $ROOT/tests/cases/plainsar_levels.spice
-
-* input levels as differential volts
-.param dif1 = {(level1-512)*lsb}
-.param dif2 = {(level2-512)*lsb}
-.param dif3 = {(level3-512)*lsb}
-.param dif4 = {(level4-512)*lsb}
-.param dif5 = {(level5-512)*lsb}
-.param dif6 = {(level6-512)*lsb}
-.param dif7 = {(level7-512)*lsb}
-.param dif8 = {(level8-512)*lsb}
+.include $ROOT/benches/eight_levels.spice
 
 * levels for the control block
 * The deck's floor(255.9) comes out 3e-14 below 255, so the control block takes the floor instead.
@@ -26,18 +17,6 @@ noosar plainsar: eight levels next to the major carries with shaping off, whole 
 
 * shaping off, C_NS held at vcm by its clear switch
 vnsen nsensrc 0 0
-
-* Each level steps in cycle 8 of the conversion before its own, as in the adc bench.
-vinp inpsrc 0 pwl(0 {vcm+dif1/2}
-+ 1249n {vcm+dif1/2} 1250n {vcm+dif2/2} 3249n {vcm+dif2/2} 3250n {vcm+dif3/2}
-+ 5249n {vcm+dif3/2} 5250n {vcm+dif4/2} 7249n {vcm+dif4/2} 7250n {vcm+dif5/2}
-+ 9249n {vcm+dif5/2} 9250n {vcm+dif6/2} 11249n {vcm+dif6/2} 11250n {vcm+dif7/2}
-+ 13249n {vcm+dif7/2} 13250n {vcm+dif8/2})
-vinn innsrc 0 pwl(0 {vcm-dif1/2}
-+ 1249n {vcm-dif1/2} 1250n {vcm-dif2/2} 3249n {vcm-dif2/2} 3250n {vcm-dif3/2}
-+ 5249n {vcm-dif3/2} 5250n {vcm-dif4/2} 7249n {vcm-dif4/2} 7250n {vcm-dif5/2}
-+ 9249n {vcm-dif5/2} 9250n {vcm-dif6/2} 11249n {vcm-dif6/2} 11250n {vcm-dif7/2}
-+ 13249n {vcm-dif7/2} 13250n {vcm-dif8/2})
 
 .control
 set num_threads=1
