@@ -152,10 +152,11 @@ read_slang, Magic, tclsh 8.6 with tcllib, make, and the sky130A PDK under `$PDK_
 ### Run times
 
 Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
-whole-circuit adc deck (16.3 us, eight conversions) takes about 96 s at one corner and the
-shaping deck (24.3 us, twelve conversions) about 2.5 minutes. In the whole `.ci/run` (353 s wall
-time) the spec check took 195 s and the two planted faults 157 s. Each bench's `minutes` setting
-in signoff/noosar.toml leaves several times its measured run time.
+whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner and the
+shaping deck (24.3 us, twelve conversions) about 2.5 minutes. In the whole `.ci/run` (350 s wall
+time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 218 s
+and the two planted faults 120 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
+several times its measured run time.
 
 ## Repository
 
