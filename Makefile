@@ -8,9 +8,9 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout plots sim test unit signoff clean
+.PHONY: all rtl model layout plots sim test unit signoff clean
 
-all: rtl
+all: rtl model layout
 
 # Conversion logic
 rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_hd.v build/rtl/sar_ctrl_hd.spice
@@ -26,6 +26,13 @@ build/rtl/sar_ctrl_hd.v build/rtl/sar_ctrl_hd.json &: rtl/sar_ctrl.sv scripts/sa
 
 build/rtl/sar_ctrl_hd.spice: build/rtl/sar_ctrl_hd.json scripts/hd_spice.tcl
 	tclsh scripts/hd_spice.tcl $< $(HD_SPICE) $@ sar_ctrl_hd
+
+# Real-number model around sar_ctrl
+model: build/model/model_run.vvp
+
+build/model/model_run.vvp: model/model_run.sv model/noosar_model.sv rtl/sar_ctrl.sv
+	mkdir -p build/model
+	iverilog -g2012 -s model_run -o $@ $^
 
 # CDAC array, drawn from the kit's MIM generator
 layout: build/layout/cdac_array.gds
@@ -52,7 +59,7 @@ unit:
 	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl
 
 # Sign-off of every configuration, then the open items
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -60,7 +67,7 @@ signoff: rtl layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: rtl unit signoff
+test: rtl model unit signoff
 
 clean:
 	rm -rf build
