@@ -96,7 +96,7 @@ if {[catch {exec sh -c "cd '$folder' && exec ngspice -b power_analog.sp > power_
 }
 set log [read_text $folder/power_analog.log]
 foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!|aborted} $line]} {
+    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|failed!|aborted} $line]} {
         fail "'[string trim $line]' in power_analog.log"
     }
 }

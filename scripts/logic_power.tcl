@@ -129,7 +129,7 @@ proc logic_power::run {folder header {pattern 1010110010}} {
         error "logic_power: ngspice failed ($message), see $folder/logic_power.log"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed|aborted} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|failed|aborted} $line]} {
             error "logic_power: '[string trim $line]' in $folder/logic_power.log"
         }
     }

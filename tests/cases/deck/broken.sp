@@ -1,0 +1,2 @@
+deck test: include of a missing file
+.include nowhere.spice

@@ -1,0 +1,2 @@
+* part
+.param root_text = "$ROOT/x"

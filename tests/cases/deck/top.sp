@@ -1,0 +1,3 @@
+deck test: top
+.include part.spice
+.param here = 1
