@@ -88,6 +88,8 @@ are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
 | total power (power) | 150 uW | 47.7 uW | | | whole circuit, extracted array, logic on the kit's transistor netlists |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
 | codes unlike floor(level) next to the major carries, shaping off (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
+| routing DRC and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
+| worst setup or hold slack of sar_ctrl, 5 % derate (flow) | 0 ns | | 0.92 ns | 0.26 ns | routed sar_ctrl with its extracted SPEF |
 | topl range over the run (adc) | | 0.145 to 1.381 V | 0.142 to 1.378 V | 0.148 to 1.371 V | whole circuit, extracted array |
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | extracted array |
 | array area with its dummies (cdac_array.toml, LVS) | | 14,236 um2 | | | extracted array |
@@ -116,10 +118,17 @@ The power at typical splits into 35.0 uW from VDD for the analog core, 2.6 uW fr
 draw from VCM, and 10.1 uW for sar_ctrl on sky130_fd_sc_hd cells with the recorded decisions of
 one conversion replayed.
 
-The in-band SNDR, the model's agreement with the transistors, the logic testbench and reset test,
-and the flow's violations and slack are not measured yet, because the model, the logic testbench
-and the flow script are not built. These rows and every other open item are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+The flow bench takes sar_ctrl with rtl/sar_ctrl.sdc through the stock OpenROAD flow on sky130hd to
+its final stage and times the routed block with OpenSTA, one Liberty corner at a time. Its slow and
+fast columns are the kit's nearest views (ss at 1.60 V and -40 C, ff at 1.95 V and 100 C), because
+there are none at 1.62 V, 1.98 V or 125 C. The worst slack is a hold slack at both corners, on the
+feedback of the output register. Setup has at least 8.8 ns to spare, on the 10 ns bound of the rst_n
+and ns_en paths. The violations add the detailed router's DRC report to the antenna check at the end
+of routing.
+
+The in-band SNDR, the model's agreement with the transistors, and the logic testbench and reset test
+are not measured yet, because the model and the logic testbench are not built. These rows and every
+other open item are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -147,7 +156,9 @@ These commands build and check everything on a fresh machine:
 `make test`. It prints its wall time.
 
 The tools are those of the machine image: ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys with
-read_slang, Magic, tclsh 8.6 with tcllib, make, and the sky130A PDK under `$PDK_ROOT`.
+read_slang, Magic, tclsh 8.6 with tcllib, make, the sky130A PDK under `$PDK_ROOT`, and
+OpenROAD-flow-scripts under `$FLOW_HOME` for the flow bench. The flow's own `make lvs` is not run,
+because it fails as installed. LVS of the drawn array is made by signoff with Magic and Netgen.
 
 ### Run times
 
@@ -155,7 +166,7 @@ Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a ru
 whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner and the
 shaping deck (24.3 us, twelve conversions) about 2.5 minutes. In the whole `.ci/run` (350 s wall
 time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 218 s
-and the two planted faults 120 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
+and the two planted faults 120 s. The flow bench takes about 1.5 minutes on two cores. Each bench's `minutes` setting in signoff/noosar.toml leaves
 several times its measured run time.
 
 ## Repository
@@ -163,10 +174,10 @@ several times its measured run time.
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| rtl/ | sar_ctrl and its d_cosim wrapper |
+| rtl/ | sar_ctrl, its timing constraints and its d_cosim wrapper |
 | layout/ | the Magic script that draws the CDAC array |
 | benches/ | ngspice decks and the power command bench |
-| scripts/ | synthesis, the kit-cell netlist writer, and the measurement scripts |
+| scripts/ | synthesis, the flow script, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table, the design failures met and the array's layout picture |
