@@ -12,7 +12,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Port groups
 set analog_controls [get_ports {smp_top smp_bot drv_en dac[*] share cmp_en}]
 set bus_outputs [get_ports {data[*] valid}]
-set static_inputs [get_ports {rst_n ns_en}]
+set unclocked_inputs [get_ports {rst_n ns_en}]
 
 # Drivers and loads
 # dcmp comes from the latch through a buf_1, the other inputs from buf_2 cells of the microcontroller.
@@ -49,5 +49,5 @@ set_output_delay {*}$outside -min 0.0 $bus_outputs
 
 # rst_n is asynchronous and ns_en is static, so their paths (register resets, share_armed and
 # the combinational ns_clr) get a 10 ns bound and no hold check.
-set_max_delay 10.0 -ignore_clock_latency -from $static_inputs
-set_false_path -hold -from $static_inputs
+set_max_delay 10.0 -ignore_clock_latency -from $unclocked_inputs
+set_false_path -hold -from $unclocked_inputs
