@@ -8,7 +8,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all rtl model layout plots sim test unit signoff clean
+.PHONY: all rtl model layout plots sim test unit signoff clean mismatch crossings overrange
 
 all: rtl model layout
 
@@ -53,6 +53,23 @@ doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
 # Eight levels at typical, codes and their errors
 sim: rtl
 	signoff sim signoff/noosar.toml adc --corner typical
+
+# Records for the datasheet, outside CI (doc/corners.md)
+RECORDS := records/noosar_records.toml
+BENCHES_SHORT := adc coefficients comparator droop
+
+mismatch: rtl model layout
+	signoff sim $(RECORDS) adc --corner typical --samples 10 -j 2 --out build/records/mismatch
+
+crossings: rtl model layout
+	signoff sim signoff/noosar.toml $(BENCHES_SHORT) --corner slow --at temp=125 --samples 0 -j 2 --out build/records/slow_hot
+	signoff sim signoff/noosar.toml $(BENCHES_SHORT) --corner fast --at temp=-40 --samples 0 -j 2 --out build/records/fast_cold
+	signoff sim signoff/noosar.toml $(BENCHES_SHORT) --corner slow --at vdd=1.98 --samples 0 -j 2 --out build/records/slow_high
+	signoff sim signoff/noosar.toml $(BENCHES_SHORT) --corner fast --at vdd=1.62 --samples 0 -j 2 --out build/records/fast_low
+	signoff sim $(RECORDS) carries --corner fast -j 1 --out build/records/carries
+
+overrange: rtl model layout
+	signoff sim $(RECORDS) overrange_high overrange_low --corner typical -j 2 --out build/records/overrange
 
 # Own tests of the project's measurement scripts
 unit:

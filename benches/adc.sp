@@ -119,6 +119,8 @@ while pulse < 9
   if (residue gt 1e8) | (ns_before gt 1e8) | (ns_after gt 1e8)
     echo "Error: no top or ns value around share pulse $&pulse"
   end
+  echo "share_residue$&pulse = $&residue"
+  echo "share_vns$&pulse = $&ns_after"
   let step_in = residue - ns_before
   let step_out = ns_after - ns_before
   let gain_num = gain_num + step_in * step_out
@@ -146,6 +148,30 @@ if vecmax(v(xcore.topl_n)) gt topl_max_v
 end
 echo "topl_min_v = $&topl_min_v"
 echo "topl_max_v = $&topl_max_v"
+
+* top and bottom-plate ranges, for the overrange record
+let top_min_v = vecmin(v(xcore.top_p))
+let top_max_v = vecmax(v(xcore.top_p))
+if vecmin(v(xcore.top_n)) lt top_min_v
+  let top_min_v = vecmin(v(xcore.top_n))
+end
+if vecmax(v(xcore.top_n)) gt top_max_v
+  let top_max_v = vecmax(v(xcore.top_n))
+end
+let plate_min_v = 10
+let plate_max_v = -10
+foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
+  if vecmin(v(xcore.$plate)) lt plate_min_v
+    let plate_min_v = vecmin(v(xcore.$plate))
+  end
+  if vecmax(v(xcore.$plate)) gt plate_max_v
+    let plate_max_v = vecmax(v(xcore.$plate))
+  end
+end
+echo "top_min_v = $&top_min_v"
+echo "top_max_v = $&top_max_v"
+echo "plate_min_v = $&plate_min_v"
+echo "plate_max_v = $&plate_max_v"
 echo "plate_move_v = $&plate_move"
 echo "timing_faults = $&faults"
 .endc

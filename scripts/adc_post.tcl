@@ -81,6 +81,28 @@ proc adc_post::errors {codes levels} {
     return [list $errors $worst]
 }
 
+# Common shift and spread of codes against reference codes of the same levels, in LSB
+# A comparator offset moves every code alike, so the mean difference stands for it and the
+# worst departure from that mean is the rest (DAC weights, coefficients).
+proc adc_post::shift_spread {codes reference} {
+    if {[llength $codes] != [llength $reference] || [llength $codes] == 0} {
+        error "[llength $codes] codes against [llength $reference] reference codes"
+    }
+    set sum 0.0
+    foreach code $codes other $reference {
+        set sum [expr {$sum + $code - $other}]
+    }
+    set shift [expr {$sum / [llength $codes]}]
+    set spread 0.0
+    foreach code $codes other $reference {
+        set departure [expr {abs($code - $other - $shift)}]
+        if {$departure > $spread} {
+            set spread $departure
+        }
+    }
+    return [list $shift $spread]
+}
+
 proc adc_post::main {arguments} {
     set log [lindex $arguments 0]
     if {$log eq ""} {

@@ -3,8 +3,8 @@
 namespace eval model_run {}
 
 # Codes of the model for a list of levels in LSB, with the block figures of params (a dict
-# of the model's plusargs)
-proc model_run::convert {folder root name levels params ns_en seed} {
+# of the model's plusargs); with trace set, NAME.trace gets V_NS and the residue of each share
+proc model_run::convert {folder root name levels params ns_en seed {trace 0}} {
     set program [file join $root build model model_run.vvp]
     if {![file readable $program]} {
         error "build/model/model_run.vvp is missing (make model)"
@@ -22,6 +22,9 @@ proc model_run::convert {folder root name levels params ns_en seed} {
     file delete $code_file
 
     set arguments [list +levels=$level_file +codes=$code_file +ns_en=$ns_en +seed=$seed]
+    if {$trace} {
+        lappend arguments +trace=[file join $folder $name.trace]
+    }
     dict for {key value} $params {
         if {![string is double -strict $value]} {
             error "model parameter $key is not a number: '$value'"

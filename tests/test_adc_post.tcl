@@ -65,5 +65,26 @@ test bench-levels {the bench's own levels file reads as eight levels} -body {
 } -result 8
 
 set failed $tcltest::numTests(Failed)
+# shift and spread against reference codes
+test split-shift {a common shift of two codes is the shift, with no spread} -body {
+    adc_post::shift_spread {102 302 502} {100 300 500}
+} -result {2.0 0.0}
+
+test split-sign {codes below the reference give a negative shift} -body {
+    adc_post::shift_spread {99 299} {100 300}
+} -result {-1.0 0.0}
+
+test split-spread-first {the spread is found when the odd code comes first} -body {
+    adc_post::shift_spread {104 300 300 300} {100 300 300 300}
+} -result {1.0 3.0}
+
+test split-spread-last {the spread is found when the odd code comes last} -body {
+    adc_post::shift_spread {300 300 300 96} {300 300 300 100}
+} -result {-1.0 3.0}
+
+test split-lengths {unequal lists fail} -body {
+    adc_post::shift_spread {1 2} {1}
+} -returnCodes error -match glob -result {2 codes against 1*}
+
 cleanupTests
 exit [expr {$failed > 0}]
