@@ -116,10 +116,16 @@ The power at typical splits into 35.0 uW from VDD for the analog core, 2.6 uW fr
 draw from VCM, and 10.1 uW for sar_ctrl on sky130_fd_sc_hd cells with the recorded decisions of
 one conversion replayed.
 
-The in-band SNDR, the model's agreement with the transistors, the logic testbench and reset test,
-and the flow's violations and slack are not measured yet, because the model, the logic testbench
-and the flow script are not built. These rows and every other open item are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+The logic bench (benches/logic.tcl) runs sar_ctrl around the model's analog core with ideal block
+figures in Icarus. It checks the codes with shaping off and on, the valid strobe, the three charge
+rules, ns_en changes and resets in the middle of a conversion, and it runs the reset test on the
+RTL and on the gate netlist with the kit's functional cell models. `signoff sim` at typical gave
+0 failures and 0 unknown outputs. With shaping on, a level above 1023.5 LSB clips at the top code,
+and the next code may then sit up to 0.75 LSB high.
+
+The in-band SNDR, the model's agreement with the transistors, and the flow's violations and slack
+are not measured yet, because the model's bench and the flow script are not built. These rows and
+every other open item are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -165,7 +171,7 @@ several times its measured run time.
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl and its d_cosim wrapper |
 | layout/ | the Magic script that draws the CDAC array |
-| benches/ | ngspice decks and the power command bench |
+| benches/ | ngspice decks, the power and logic command benches, and the logic testbenches |
 | scripts/ | synthesis, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
