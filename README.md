@@ -126,9 +126,16 @@ feedback of the output register. Setup has at least 8.8 ns to spare, on the 10 n
 and ns_en paths. The violations add the detailed router's DRC report to the antenna check at the end
 of routing.
 
-The in-band SNDR, the model's agreement with the transistors, and the logic testbench and reset test
-are not measured yet, because the model and the logic testbench are not built. These rows and every
-other open item are listed, with their reasons, in `signoff/pending`, which CI prints.
+The logic bench (benches/logic.tcl) runs sar_ctrl around the model's analog core with ideal block
+figures in Icarus. It checks the codes with shaping off and on, the valid strobe, the three charge
+rules, ns_en changes and resets in the middle of a conversion, and it runs the reset test on the
+RTL and on the gate netlist with the kit's functional cell models. `signoff sim` at typical gave
+0 failures and 0 unknown outputs. With shaping on, a level above 1023.5 LSB clips at the top code,
+and the next code may then sit up to 0.75 LSB high.
+
+The in-band SNDR and the model's agreement with the transistors are not measured yet, because
+the model's bench is not built. These rows and every other open item are listed, with their reasons,
+in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -176,7 +183,7 @@ several times its measured run time.
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl, its timing constraints and its d_cosim wrapper |
 | layout/ | the Magic script that draws the CDAC array |
-| benches/ | ngspice decks and the power command bench |
+| benches/ | ngspice decks, the power and logic command benches, and the logic testbenches |
 | scripts/ | synthesis, the flow script, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
