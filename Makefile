@@ -56,7 +56,7 @@ sim: rtl
 
 # Own tests of the project's measurement scripts
 unit:
-	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl
+	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl tests/test_spectrum.tcl
 
 # Sign-off of every configuration, then the open items
 signoff: rtl model layout
