@@ -1,0 +1,75 @@
+# model bench: in-band SNDR of the real-number model with this corner's block parameters
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts model_params.tcl]
+source [file join $root scripts spectrum.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set runner $root/build/model/model_run.vvp
+if {![file readable $runner]} {
+    fail "build/model/model_run.vvp is missing (make model)"
+}
+
+# Record: -1 dBFS on bin 17 of 8192 conversions at 500 kS/s (1037.6 Hz), 25 kHz band.
+# Bin 17 is prime to 8192, so every conversion lands on its own phase.
+set count 8192
+set rate 500e3
+set signal_bin 17
+set band 25e3
+set amplitude [expr {512 * pow(10, -1 / 20.0)}]
+set seed 1
+
+# Block parameters
+if {[catch {model_params::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} params]} {
+    fail $params
+}
+foreach name {gamma a b g coupling leak offset noise ktc_sample ktc_share dac_offset
+        w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 vref} {
+    if {![dict exists $params $name]} {
+        fail "no value for $name"
+    }
+    puts [format "%s = %.6g" $name [dict get $params $name]]
+}
+
+# Levels in LSB, code 512 at zero input
+set pi [expr {acos(-1)}]
+set channel [open $folder/model_levels.txt w]
+for {set n 0} {$n < $count} {incr n} {
+    puts $channel [format %.6f [expr {512 + $amplitude * sin(2 * $pi * $signal_bin * $n / $count)}]]
+}
+close $channel
+
+set plusargs [list +levels=model_levels.txt +seed=$seed]
+dict for {name value} $params {
+    lappend plusargs [format "+%s=%.9g" $name $value]
+}
+
+# Shaping on, then off
+foreach enable {1 0} {
+    set codes model_codes_ns$enable.txt
+    file delete $folder/$codes
+    if {[catch {exec sh -c "cd '$folder' && exec vvp -n '$runner' +codes=$codes +ns_en=$enable\
+            [join $plusargs] > model_run_ns$enable.log 2>&1"} message]} {
+        fail "vvp failed with ns_en=$enable ($message), see model_run_ns$enable.log"
+    }
+    if {[catch {spectrum::analyse [spectrum::read_codes $folder/$codes $count] \
+            $rate $signal_bin $band} result($enable)]} {
+        fail $result($enable)
+    }
+}
+
+puts [format "sndr_db = %.2f" [dict get $result(1) sndr_db]]
+puts [format "snr_db = %.2f" [dict get $result(1) snr_db]]
+puts [format "sndr_plain_db = %.2f" [dict get $result(0) sndr_db]]
+puts [format "snr_plain_db = %.2f" [dict get $result(0) snr_db]]
+puts [format "ns_gain_db = %.2f" [expr {[dict get $result(1) snr_db] - [dict get $result(0) snr_db]}]]

@@ -1,0 +1,214 @@
+# Block parameters of the real-number model, simulated at the present corner
+
+namespace eval model_params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable boltzmann 1.380649e-23
+}
+
+proc model_params::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A bench deck on this corner's header and cells: its title line is dropped and $ROOT set
+proc model_params::deck {title header netlist bench {edits {}}} {
+    variable root
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set lines [split [read_text [file join $root $bench]] \n]
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    foreach {pattern replacement} $edits {
+        if {![regsub -all -line $pattern $body $replacement body]} {
+            error "$bench has no line matching '$pattern'"
+        }
+    }
+    return "$title\n.include \"$header\"\n.include \"$kit\"\n.include \"$netlist\"\n$body\n"
+}
+
+# Runs a deck in the folder and returns every 'name = number' that it printed
+proc model_params::simulate {folder name text wanted} {
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b $name.sp > $name.log 2>&1"} message]} {
+        error "ngspice failed on $name.sp ($message)"
+    }
+    set log [read_text [file join $folder $name.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!|aborted} $line]} {
+            error "'[string trim $line]' in $name.log"
+        }
+    }
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    foreach key $wanted {
+        if {![dict exists $values $key]} {
+            error "$name.log printed no $key"
+        }
+        if {![string is double -strict [dict get $values $key]]} {
+            error "$key in $name.log is not a number: [dict get $values $key]"
+        }
+    }
+    return $values
+}
+
+proc model_params::positive {values keys source} {
+    foreach key $keys {
+        if {[dict get $values $key] <= 0} {
+            error "$key from $source is not positive: [dict get $values $key]"
+        }
+    }
+}
+
+# Share coefficients, ns pair gain and the residue's coupling onto ns
+proc model_params::coefficients {folder header netlist} {
+    set values [simulate $folder coefficients \
+        [deck "model: coefficients" $header $netlist benches/coefficients.sp] {a b g top_to_ns}]
+    positive $values {a b g} coefficients
+    return [dict create a [dict get $values a] b [dict get $values b] g [dict get $values g] \
+        coupling [dict get $values top_to_ns]]
+}
+
+# Top-node attenuation and C_NS leakage
+# The droop lanes start at 0.5 LSB differential, so the lost fraction is twice droop_lsb.
+# VREF is read back from the lane's LSB, so it is the one that this corner's deck used.
+proc model_params::droop {folder header netlist} {
+    set values [simulate $folder droop [deck "model: droop" $header $netlist benches/droop.sp] \
+        {droop_lsb top_attenuation lsb_top_mv}]
+    positive $values {top_attenuation lsb_top_mv} droop
+    set gamma [dict get $values top_attenuation]
+    set vref [expr {[dict get $values lsb_top_mv] * 1e-3 * 512 / $gamma}]
+    return [dict create gamma $gamma leak [expr {[dict get $values droop_lsb] / 0.5}] vref $vref]
+}
+
+# Systematic comparator trip point
+# The deck turns mismatch on for its own samples, so that line is dropped and the header's
+# switch, off at a corner run, holds.
+proc model_params::offset {folder header netlist} {
+    set values [simulate $folder offset \
+        [deck "model: offset" $header $netlist benches/offset.sp {{^\.param mc_mm_switch=1$} {}}] \
+        {offset_mv}]
+    return [dict create offset [expr {[dict get $values offset_mv] * 1e-3}]]
+}
+
+# Comparator input noise, an estimate from .noise of the preamp
+proc model_params::noise {folder header netlist} {
+    set values [simulate $folder comparator_noise \
+        [deck "model: comparator noise" $header $netlist benches/comparator_noise.sp] \
+        {noise_mv preamp_gain load_noise_p load_noise_n}]
+    positive $values {noise_mv preamp_gain} comparator_noise
+    if {[dict get $values load_noise_p] <= 0 || [dict get $values load_noise_n] <= 0} {
+        error "the preamp's poly loads make no noise in comparator_noise.log"
+    }
+    return [dict create noise [expr {[dict get $values noise_mv] * 1e-3}]]
+}
+
+# The weights are only those of the drawn array when the cells hold its extraction, which is a
+# flat cdac_array with wiring capacitors and no cdac_side.
+proc model_params::check_extracted {netlist} {
+    set text [read_text $netlist]
+    if {![regexp -nocase {\n\.subckt\s+cdac_array\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
+        error "$netlist holds no cdac_array"
+    }
+    if {[regexp -nocase -line {^\s*x\S*\s.*\mcdac_side\s*$} $body]
+        || ![regexp -nocase -line {^\s*c\S*\s} $body]} {
+        error "cdac_array in $netlist is the schematic, not the layout's extraction"
+    }
+}
+
+# Bit weights, DAC shift and kT/C noise from the node capacitances of the extracted array
+# (benches/array.sp). On each side an MSB bit k steps top by C_k / C_eff, and an LSB bit, the
+# termination included, by ratio C_k / C_eff, where ratio = C_B / C_topl is the bridge's
+# division with topl floating. C_topl holds the LSB half, the termination, the 30-unit ballast,
+# the bridge and topl's parasitic, so that parasitic lowers the LSB half. C_eff is the array's
+# C_top plus the loads outside it, which the measured attenuation gamma fixes.
+# The weights are scaled so that all eleven sum to 1024 LSB. The termination sits at ground on
+# P and at VREF on N, and a side whose attenuation differs turns the input common mode into a
+# DAC shift.
+proc model_params::array {folder header netlist gamma vref vcm temp} {
+    variable boltzmann
+    check_extracted $netlist
+
+    set bits {9 8 7 6 5 4 3 2 1 0 t}
+    set wanted {}
+    foreach side {p n} {
+        lappend wanted c_top_${side}_ff c_ns_${side}_ff bridge_ratio_$side
+        foreach bit $bits {
+            lappend wanted c${bit}_${side}_ff
+        }
+    }
+    set values [simulate $folder array [deck "model: array" $header $netlist benches/array.sp] $wanted]
+    positive $values $wanted array
+
+    foreach side {p n} {
+        set ratio [dict get $values bridge_ratio_$side]
+        set signal($side) 0.0
+        foreach bit $bits {
+            set capacitance [expr {[dict get $values c${bit}_${side}_ff] * 1e-15}]
+            if {$bit in {9 8 7 6 5}} {
+                set charge($bit,$side) $capacitance
+            } else {
+                set charge($bit,$side) [expr {$ratio * $capacitance}]
+            }
+            set signal($side) [expr {$signal($side) + $charge($bit,$side)}]
+        }
+        set top($side) [expr {[dict get $values c_top_${side}_ff] * 1e-15}]
+        set ns($side) [expr {[dict get $values c_ns_${side}_ff] * 1e-15}]
+    }
+
+    # loads outside the array, from the measured attenuation
+    set outside [expr {($signal(p) + $signal(n)) / 2 / $gamma - ($top(p) + $top(n)) / 2}]
+    foreach side {p n} {
+        set attenuation($side) [expr {$signal($side) / ($top($side) + $outside)}]
+    }
+    set sum [expr {$attenuation(p) + $attenuation(n)}]
+
+    set result [dict create]
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        set weight [expr {1024 * ($charge($bit,p) / ($top(p) + $outside)
+            + $charge($bit,n) / ($top(n) + $outside)) / $sum}]
+        dict set result w$bit $weight
+    }
+    dict set result dac_offset [expr {512 * ($attenuation(p) - $attenuation(n)) / $sum
+        * (1 - 2 * $vcm / $vref) + 0.0}]
+
+    # kT/C, both sides: the sampled capacitance, and the share of C_top onto C_NS
+    set kt [expr {$boltzmann * ($temp + 273.15)}]
+    set sample 0.0
+    set share 0.0
+    foreach side {p n} {
+        set sample [expr {$sample + $kt / $signal($side)}]
+        set share [expr {$share + $kt * $top($side) / ($ns($side) * ($top($side) + $ns($side)))}]
+    }
+    dict set result ktc_sample [expr {sqrt($sample)}]
+    dict set result ktc_share [expr {sqrt($share)}]
+    return $result
+}
+
+# Every plusarg of noosar_analog but the seed
+proc model_params::measure {folder header netlist} {
+    foreach name {SIGNOFF_TEMP SIGNOFF_VCM} {
+        if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+            error "$name is not set to a number"
+        }
+    }
+    set params [coefficients $folder $header $netlist]
+    set params [dict merge $params [droop $folder $header $netlist]]
+    set params [dict merge $params [offset $folder $header $netlist]]
+    set params [dict merge $params [noise $folder $header $netlist]]
+    set params [dict merge $params [array $folder $header $netlist [dict get $params gamma] \
+        [dict get $params vref] $::env(SIGNOFF_VCM) $::env(SIGNOFF_TEMP)]]
+    return $params
+}
