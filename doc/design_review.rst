@@ -102,7 +102,8 @@ part stands in ``signoff/pending``.
        tone but 75 dB with a 20 kHz tone, whose harmonics fall above the band.
      - a pass could hide distortion
      - A coherent bin near 1 kHz, and every bin up to 25 kHz except DC and the fundamental counts.
-     - not covered yet. The model bench will (``model`` and ``noosar:spec:sndr``).
+     - model bench (benches/model.tcl), 8192 conversions on bin 17 (1037.6 Hz) at 500 kS/s, bins
+       1 to 409 in band, rectangular window (scripts/spectrum.tcl and its tests).
    * - DR12
      - A search with alterparam and reset could draw a new comparator at every step, shrinking the
        measured sigma by a third.

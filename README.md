@@ -86,6 +86,9 @@ are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
 | preamp gain (comparator) | | | 8.3 at -40 C, 6.5 at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
 | total power (power) | 150 uW | 47.7 uW | | | whole circuit, extracted array, logic on the kit's transistor netlists |
+| in-band SNDR, -1 dBFS at 1037.6 Hz, 25 kHz band (model) | 66 dB | 75.08 dB | 75.62 dB | 74.23 dB | model with the corner's block parameters, extracted array (`signoff sim` of the model bench) |
+| in-band SNR gain of shaping (model, stretch) | 4 dB | 5.03 dB | 5.24 dB | 5.31 dB | model with the corner's block parameters, extracted array (`signoff sim` of the model bench) |
+| comparator input noise, an estimate from .noise (model bench) | | 0.33 mV | 0.27 mV | 0.41 mV | schematic, `signoff sim` of the model bench |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
 | codes unlike floor(level) next to the major carries, shaping off (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
 | topl range over the run (adc) | | 0.145 to 1.381 V | 0.142 to 1.378 V | 0.148 to 1.371 V | whole circuit, extracted array |
@@ -116,10 +119,21 @@ The power at typical splits into 35.0 uW from VDD for the analog core, 2.6 uW fr
 draw from VCM, and 10.1 uW for sar_ctrl on sky130_fd_sc_hd cells with the recorded decisions of
 one conversion replayed.
 
-The in-band SNDR, the model's agreement with the transistors, the logic testbench and reset test,
-and the flow's violations and slack are not measured yet, because the model, the logic testbench
-and the flow script are not built. These rows and every other open item are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+The model bench simulates the blocks at its corner (coefficients, droop, offset without mismatch,
+the array's node capacitances and a .noise run of the preamp) and hands the figures to the
+real-number model, which converts 8192 samples of a -1 dBFS sine on bin 17 at 500 kS/s. Every bin
+from 1 to 409 (24.96 kHz) except the signal counts as noise and distortion, and SNR leaves out
+the in-band harmonics. With shaping off the model gives 69.94 dB of SNDR at typical. The bit
+weights come from the extracted array, so a bridge drawn as three units (the planted fault
+bridge_three_units) makes the LSB half weigh 1.47 times its ideal and takes the SNDR to 49.8 dB
+at typical.
+The comparator noise is the preamp's whole output noise over its DC gain, since ngspice has no
+periodic noise analysis, and leaves out the latch's own noise.
+
+The model's agreement with the transistors, the logic testbench and reset test, and the flow's
+violations and slack are not measured yet, because the adc bench does not run the model yet and
+the logic testbench and the flow script are not built. These rows and every other open item are
+listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -153,7 +167,8 @@ read_slang, Magic, tclsh 8.6 with tcllib, make, and the sky130A PDK under `$PDK_
 
 Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
 whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner and the
-shaping deck (24.3 us, twelve conversions) about 2.5 minutes. In the whole `.ci/run` (350 s wall
+shaping deck (24.3 us, twelve conversions) about 2.5 minutes. The model bench takes about 45 s
+at one corner in `signoff sim`, most of it in its block decks. In the whole `.ci/run` (350 s wall
 time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 218 s
 and the two planted faults 120 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
 several times its measured run time.
@@ -165,7 +180,7 @@ several times its measured run time.
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl and its d_cosim wrapper |
 | layout/ | the Magic script that draws the CDAC array |
-| benches/ | ngspice decks and the power command bench |
+| benches/ | ngspice decks and the power and model command benches |
 | scripts/ | synthesis, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
