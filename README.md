@@ -86,6 +86,9 @@ are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
 | preamp gain (comparator) | | | 8.3 at -40 C, 6.5 at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
 | total power (power) | 150 uW | 47.7 uW | | | whole circuit, extracted array, logic on the kit's transistor netlists |
+| in-band SNDR, -1 dBFS at 1037.6 Hz, 25 kHz band (model) | 66 dB | 75.08 dB | 75.62 dB | 74.23 dB | model with the corner's block parameters, extracted array (`signoff sim` of the model bench) |
+| in-band SNR gain of shaping (model, stretch) | 4 dB | 5.03 dB | 5.24 dB | 5.31 dB | model with the corner's block parameters, extracted array (`signoff sim` of the model bench) |
+| comparator input noise, an estimate from .noise (model bench) | | 0.33 mV | 0.27 mV | 0.41 mV | schematic, `signoff sim` of the model bench |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
 | codes unlike floor(level) next to the major carries, shaping off (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
 | routing DRC and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
@@ -133,9 +136,20 @@ RTL and on the gate netlist with the kit's functional cell models. `signoff sim`
 0 failures and 0 unknown outputs. With shaping on, a level above 1023.5 LSB clips at the top code,
 and the next code may then sit up to 0.75 LSB high.
 
-The in-band SNDR and the model's agreement with the transistors are not measured yet, because
-the model's bench is not built. These rows and every other open item are listed, with their reasons,
-in `signoff/pending`, which CI prints.
+The model bench simulates the blocks at its corner (coefficients, droop, offset without mismatch,
+the array's node capacitances and a .noise run of the preamp) and hands the figures to the
+real-number model, which converts 8192 samples of a -1 dBFS sine on bin 17 at 500 kS/s. Every bin
+from 1 to 409 (24.96 kHz) except the signal counts as noise and distortion, and SNR leaves out
+the in-band harmonics. With shaping off the model gives 69.94 dB of SNDR at typical. The bit
+weights come from the extracted array, so a bridge drawn as three units (the planted fault
+bridge_three_units) makes the LSB half weigh 1.47 times its ideal and takes the SNDR to 49.8 dB
+at typical.
+The comparator noise is the preamp's whole output noise over its DC gain, since ngspice has no
+periodic noise analysis, and leaves out the latch's own noise.
+
+The model's agreement with the transistors is not measured yet, because the adc bench does not run
+the model yet. This row and every other open item are listed, with their reasons, in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -171,7 +185,8 @@ because it fails as installed. LVS of the drawn array is made by signoff with Ma
 
 Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
 whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner and the
-shaping deck (24.3 us, twelve conversions) about 2.5 minutes. In the whole `.ci/run` (350 s wall
+shaping deck (24.3 us, twelve conversions) about 2.5 minutes. The model bench takes about 45 s
+at one corner in `signoff sim`, most of it in its block decks. In the whole `.ci/run` (350 s wall
 time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 218 s
 and the two planted faults 120 s. The flow bench takes about 1.5 minutes on two cores. Each bench's `minutes` setting in signoff/noosar.toml leaves
 several times its measured run time.
@@ -183,7 +198,7 @@ several times its measured run time.
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl, its timing constraints and its d_cosim wrapper |
 | layout/ | the Magic script that draws the CDAC array |
-| benches/ | ngspice decks, the power and logic command benches, and the logic testbenches |
+| benches/ | ngspice decks, the power, model and logic command benches, and the logic testbenches |
 | scripts/ | synthesis, the flow script, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
