@@ -1,5 +1,7 @@
 # Block parameters of the real-number model, simulated at the present corner
 
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable boltzmann 1.380649e-23
@@ -42,11 +44,7 @@ proc model_params::simulate {folder name text wanted} {
         error "ngspice failed on $name.sp ($message)"
     }
     set log [read_text [file join $folder $name.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!|aborted} $line]} {
-            error "'[string trim $line]' in $name.log"
-        }
-    }
+    deck::errors $log $name
     set values [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> key value]} {
