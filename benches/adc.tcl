@@ -30,8 +30,12 @@ if {[catch {
     set levels [adc_post::levels [deck::read_file $levels_file]]
 
     # Transistors
-    set body [deck::body [file join $root benches adc.sp] $root]
-    set body [string map [list [file join $root tests cases adc_levels.spice] $levels_file] $body]
+    set body [deck::body [file join $root benches adc.sp] $root \
+        [list [file join $root tests cases adc_levels.spice] $levels_file]]
+    if {$levels_file ne [file join $root tests cases adc_levels.spice]
+            && ![string match "*from [file tail $levels_file]*" $body]} {
+        error "the deck did not take $levels_file"
+    }
     set deck "noosar adc: whole core on transistors with sar_ctrl in d_cosim\n"
     append deck ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$kit\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
     append deck [deck::cosim $body $folder $root]

@@ -21,18 +21,19 @@ proc deck::write_file {path text} {
 # A deck's text with $ROOT set and every .include of the project inlined
 # signoff flattens decks the same way, so the kit's cells and models come only from the header
 # and netlist that the bench includes itself.
-proc deck::flatten {path root {depth 0}} {
+# Substitutions (a string map list) apply to every file's text before its includes are read.
+proc deck::flatten {path root {substitutions {}} {depth 0}} {
     if {$depth > 8} {
         error "includes nested too deep at $path"
     }
-    set text [string map [list {$ROOT} $root] [read_file $path]]
+    set text [string map $substitutions [string map [list {$ROOT} $root] [read_file $path]]]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
             if {[file pathtype $name] ne "absolute"} {
                 set name [file join [file dirname $path] $name]
             }
-            lappend lines "* from [file tail $name]" [flatten $name $root [expr {$depth + 1}]]
+            lappend lines "* from [file tail $name]" [flatten $name $root $substitutions [expr {$depth + 1}]]
         } else {
             lappend lines $line
         }
@@ -41,8 +42,8 @@ proc deck::flatten {path root {depth 0}} {
 }
 
 # The deck's body without its title line
-proc deck::body {path root} {
-    set text [flatten $path $root]
+proc deck::body {path root {substitutions {}}} {
+    set text [flatten $path $root $substitutions]
     return [string range $text [expr {[string first \n $text] + 1}] end]
 }
 

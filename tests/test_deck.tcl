@@ -40,4 +40,13 @@ test errors-clean {a clean log passes} -body {
     deck::errors "Circuit: x\ncode1 = 3\n" run
 } -result {}
 
+test flatten-substitution {a substitution reaches an included file's text} -body {
+    set text [deck::body [file join $cases top.sp] /project [list /project/x /elsewhere/y]]
+    string match {*.param root_text = "/elsewhere/y"*} $text
+} -result 1
+
+test flatten-include-swap {a substitution can swap an include before it is read} -body {
+    set text [deck::body [file join $cases top.sp] /project [list part.spice nowhere.spice]]
+} -returnCodes error -match glob -result {cannot read *nowhere.spice}
+
 cleanupTests
