@@ -63,7 +63,9 @@ module model_run;
     end
 
     // Next level once the conversion has been read out
+    // The share ends on the same clock edge as valid rises, so V_NS is read a step later.
     always @(posedge valid) begin
+        #1;
         $fdisplay(code_file, "%0d", data);
         if (trace_file != 0)
             $fdisplay(trace_file, "%0d %.4f %0d %.6e %.6e", conversion, levels[conversion], data,
