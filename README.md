@@ -168,17 +168,22 @@ These commands build and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
+| `make rtl` | compiles sar_ctrl for d_cosim and writes its sky130_fd_sc_hd netlist |
+| `make model` | compiles the real-number model around sar_ctrl (build/model/model_run.vvp) |
 | `make layout` | draws the CDAC array in Magic into build/layout/cdac_array.gds |
-| `make plots` | draws doc/cdac_array.png from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make sim` | converts the eight test levels at typical on transistors and prints each code and its error |
-| `make test` | builds the logic and the layout from source, runs the project's own tests of its measurement scripts, runs `signoff run` on every configuration in signoff/ (noosar.toml and cdac_array.toml), and prints `signoff/pending` |
+| `make unit` | runs the project's own tests of its measurement scripts |
+| `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml and cdac_array.toml), and prints `signoff/pending` |
+| `make plots` | draws doc/cdac_array.png from the GDS with KLayout's Python module (`$PYTHON_EXE`), and doc/spectrum.png and doc/share.png with gnuplot from a model and adc run at typical |
+| `make mismatch`, `make crossings`, `make overrange` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
 
 `.ci/run` installs the Debian packages it uses, checks that the tools below are present, and calls
 `make test`. It prints its wall time.
 
 The tools are those of the machine image: ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys with
-read_slang, Magic, tclsh 8.6 with tcllib, make, the sky130A PDK under `$PDK_ROOT`, and
-OpenROAD-flow-scripts under `$FLOW_HOME` for the flow bench. The flow's own `make lvs` is not run,
+read_slang, Magic, OpenROAD, tclsh 8.6 with tcllib (math::fourier for the spectra), make, the
+sky130A PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` for the flow bench.
+`make plots` also needs gnuplot, which it installs from Debian's packages where it is missing. The flow's own `make lvs` is not run,
 because it fails as installed. LVS of the drawn array is made by signoff with Magic and Netgen.
 
 ### Run times
