@@ -5,15 +5,18 @@
 .subckt ns_switch_side top ns vcm share share_b clr clr_b vdd vss
 
 * outer TG, top to mid
-* PMOS carries the share at slow (5.6 kohm at 0.92 V, ss, 1.62 V, -40 C, W 4), so the
-* series pair gives tau near 7.5 ns on C_top in series with C_NS
-xop1 top share_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=0.56 pd=8.58 ps=0.28
+* PMOS carries the share at slow (12.5 kohm at 0.92 V, ss, 1.62 V, -40 C), and L 0.7 holds the
+* leakage from a top at 1.42 V into the clamped mid to 0.48 nA at ff, 1.62 V, 125 C (24 nA at L 0.35).
+* The shared strip steps from its 8 um down to the inner PMOS's 4 um.
+xop1 top share_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7
++ ad=2.32 as=1.12 pd=16.58 ps=4.28
 * NMOS is nearly off at slow and only helps at typical and fast, so it stays small
 xon1 top share mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.14 pd=2.58 ps=0.28
 
-* inner TG, mid to ns, same sizes so the channel charge splits evenly
+* inner TG, mid to ns
+* Both ends stay near vcm, so this PMOS keeps L 0.35. A longer one would put more channel
+* charge on C_NS and slow the share without saving any leakage.
 xop2 mid share_b ns vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 + ad=0.56 as=1.16 pd=0.28 ps=8.58
 xon2 mid share ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15

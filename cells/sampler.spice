@@ -27,8 +27,9 @@ xp in on_b plate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.12
 + smp_top smp_top_b smp_bot smp_bot_b vdd vss
 
 * top reset, 1.2 V of drive from vref
-* W 2 gives about 2 kohm, tau 2.5 ns on C_top, and only 1.6 fC of channel charge a side
-xtop top smp_top_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 1 because the off gate is only 0.2 V above a top at 1.42 V at ff, 1.62 V, 125 C, where
+* L 0.35 leaked 12 nA to vref and L 1 leaks 0.16 nA. W 2 still settles top with tau near 16 ns at slow.
+xtop top smp_top_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * topl reset to vcm
 xtopln topl smp_top vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
