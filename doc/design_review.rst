@@ -162,3 +162,13 @@ part stands in ``signoff/pending``.
        0.1 LSB from the major carries with ns_en low. Before the fix it gave 4 misses at slow,
        after it none at typical, slow and fast, on the schematic array and again on the extracted one
        once its MSB strays were balanced (doc/failures.md, LSB half light in the extracted array).
+   * - DR18
+     - At ff, 1.62 V, 125 C a top node near 1.42 V in the MSB trial has only 0.2 V of off-drive on
+       the top reset and the outer T-switch PMOS, which leak about 36 nA together and take near one
+       LSB off top a cycle. The adc bench converted 998.10 to 996 and 25.70 to 27.
+     - blocks the supply and temperature range
+     - Longer channels: the top reset is W 2 L 1 and the outer T-switch PMOS W 8 L 0.7 (12.5 kohm
+       at slow), which leak 0.16 and 0.48 nA (doc/failures.md).
+     - adc bench at fast with vdd at 1.62 V, which gives the typical codes with 0.70 LSB at worst,
+       and the coefficients bench at every corner for the slower share (residual pole 0.014 at
+       slow). No row holds the adc bench at that crossing yet (``crossings`` in the pending list).

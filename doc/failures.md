@@ -80,3 +80,62 @@ arrangements that the fit ranked first. The strays are the same in fF at every c
 The same work found that the earlier MSB floorplan was not common centroid, although its comment
 said so (the x centroids of b8, b7 and b6 were 4.75, 4.5 and 7.0 columns against 5.0 for the other
 bits). The floorplan of the third attempt puts every bit's centroid on b5.
+
+## Top-node leakage at fast with the low supply
+
+At ff and 125 C with the supply at 1.62 V, the adc bench converted 998.10 to 996 (-2.1 LSB) and
+25.70 to 27 (+1.3 LSB). The other six levels were right, and at fast with 1.98 V every code was.
+
+During the MSB trial one top node sits near 1.42 V. Two LVT PMOS switches hang on each top node
+with their gates at vdd when off: the top reset to vref (cells/sampler.spice, `xtop`, W 2 L 0.35)
+and the outer PMOS of the T-switch (cells/ns_switch.spice, `xop1`, W 4 L 0.35). At 1.62 V the
+gate is only 0.2 V above that top, and at 125 C both conduct below threshold. An operating point
+of each device alone, with drain at 1.42 V and gate and well at 1.62 V, gave 12 nA from `xtop`
+into vref and 24 nA from `xop1` into the middle node clamped at 0.9 V. Those 36 nA take about
+2 mV, near one LSB at the top node, off top in every cycle it stays high.
+
+A longer channel cuts the leakage by two orders of magnitude, but `xop1` must also carry the
+share at slow with 13 kohm or less (DR3), and its channel adds to the middle node, which lowers b
+(DR4). The figures below are operating points of the PMOS alone, the leakage at ff, 1.62 V, 125 C
+as above and the on-resistance at ss, 1.62 V, -40 C with both ends at 0.92 V (`xtop` with its
+source at 1.2 V).
+
+| Device | W / L (um) | Leakage | On-resistance |
+|---|---|---|---|
+| xtop | 2 / 0.35 | 12 nA | 4.3 kohm |
+| xtop | 2 / 1 | 0.16 nA | 13.1 kohm |
+| xop1 | 4 / 0.35 | 24 nA | 5.8 kohm |
+| xop1 | 6 / 0.5 | 1.7 nA | 9.2 kohm |
+| xop1 | 8 / 0.7 | 0.48 nA | 12.5 kohm |
+| xop1 | 12 / 1 | 0.27 nA | 12.9 kohm |
+
+Fix: `xtop` is now W 2 L 1, which still settles top with tau near 16 ns at slow against 375 ns of
+sampling, and `xop1` is W 8 L 0.7. W 12 L 1 would save only another 0.2 nA for twice the gate
+area on the middle node. The inner PMOS `xop2` keeps W 4 L 0.35, because both of its ends stay
+near vcm, and a longer device would only add channel charge on C_NS and slow the share. One top
+node now leaks about 0.64 nA, less than 0.02 LSB a cycle.
+
+| Figure | Before | After |
+|---|---|---|
+| codes of 998.10 and 25.70 at fast, 1.62 V (adc) | 996, 27 | 998, 25 |
+| worst code error at fast, 1.62 V (adc) | 2.1 LSB | 0.70 LSB |
+| model agreement at fast, 1.62 V (adc) | 2 LSB | 0 LSB |
+| ntf_zero at typical, slow, fast (coefficients) | 0.510, 0.508, 0.511 | 0.507, 0.513, 0.507 |
+| residual_pole at typical, slow, fast (coefficients) | 0.011, 0.009, 0.012 | 0.010, 0.014, 0.011 |
+| residual_pole, worst of 30 samples at typical (coefficients) | 0.026 | 0.025 |
+
+The coefficients before the change are those of the last sign-off run in the README.
+
+The slower share (the series pair is now near 18 kohm at slow) shows as the higher pole at slow.
+After the change the eight codes at fast, 1.62 V are the same as at typical, slow and fast, with
+0.70 LSB at worst. The plainsar bench misses no code at typical, slow and fast, and the shaping
+bench none at typical. The figures come from these commands:
+
+```
+signoff sim signoff/noosar.toml adc --corner fast --at vdd=1.62 -j 2 --out build/signoff/leak
+signoff sim signoff/noosar.toml coefficients --corner typical -j 2 --out build/signoff/leak
+signoff sim signoff/noosar.toml adc --corner typical -j 2 --out build/signoff/leak
+```
+
+The coefficients bench was run the same way at slow and fast, adc and plainsar at every corner,
+and shaping at typical.
