@@ -48,8 +48,8 @@ build/layout/cdac_array.gds: layout/cdac_array.tcl
 # spectrum.png and share.png by scripts/plots.tcl from a model and adc run at typical
 plots: rtl model doc/cdac_array.png
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
-	signoff sim signoff/noosar.toml model adc --corner typical -j 2 --out build/plots
-	tclsh scripts/plots.tcl build/plots/spec doc
+	signoff sim signoff/noosar.toml model adc --corner typical -j 2 --out build/plots/run
+	tclsh scripts/plots.tcl build/plots/run/spec doc
 
 doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $< $@

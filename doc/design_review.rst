@@ -34,7 +34,8 @@ part stands in ``signoff/pending``.
      - A 30-unit ballast on topl with its bottom plate on vss, and an LVT transmission gate to VCM
        for the topl reset.
      - The adc bench prints topl_min_v and topl_max_v at every corner. The crossing run at ff,
-       1.62 V, 125 C with codes near 31 and 992 is not run yet (``crossings`` in the pending list).
+       1.62 V, 125 C with levels near codes 31 and 992 (``make crossings``, doc/corners.md) gives
+       0.60 LSB at worst with topl between 0.015 and 1.393 V.
    * - DR3
      - Standard-Vt share, clamp, clear and pull-up switches near 0.9 V are off at ss, 1.62 V,
        -40 C, so a would fall to about 0.02.
@@ -66,7 +67,8 @@ part stands in ``signoff/pending``.
        register is set at cycle 0.
      - adc deck, which fails on a bottom plate that moves by more than 100 mV during a share or
        within half a cycle after it, and on a share that overlaps the top switches. The logic
-       testbench is not built yet (``noosar:spec:logic_bench``).
+       testbench (benches/logic_tb.sv) asserts all three charge rules, and the planted fault
+       share_armed_early breaks one of them.
    * - DR7
      - valid was high only when the code changed, so a repeated code gave no strobe.
      - cosmetic
@@ -170,5 +172,5 @@ part stands in ``signoff/pending``.
      - Longer channels: the top reset is W 2 L 1 and the outer T-switch PMOS W 8 L 0.7 (12.5 kohm
        at slow), which leak 0.16 and 0.48 nA (doc/failures.md).
      - adc bench at fast with vdd at 1.62 V, which gives the typical codes with 0.70 LSB at worst,
-       and the coefficients bench at every corner for the slower share (residual pole 0.014 at
-       slow). No row holds the adc bench at that crossing yet (``crossings`` in the pending list).
+       held by the project row codes_hot_low_supply, and the coefficients bench at every corner
+       for the slower share (residual pole 0.014 at slow).

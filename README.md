@@ -64,49 +64,48 @@ blocks goes through a sky130_fd_sc_hd cell.
 
 ## Results
 
-The figures below come from `signoff run` of signoff/noosar.toml and signoff/cdac_array.toml on
-this revision (the run whose logs are in build/signoff/ after `make signoff`). The CDAC array is
-drawn, and every bench simulates its Magic extraction (capacitance only). Every other block is
-simulated from its schematic, with estimated wire loads for the routing between blocks. Corners
-are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
-(ff, 1.98 V, 125 C, resistors and capacitors low).
+The datasheet (doc/datasheet.md) lists every figure with its limit, corner, margin and source, and
+doc/corners.md holds the records made outside CI (crossings of the ranges, mismatch of the whole
+circuit and overrange). The CDAC array is drawn, and every bench simulates its Magic extraction
+(capacitance only). Every other block is simulated from its schematic, with estimated wire loads
+for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
+figures below come from `signoff sim` of each bench at the three corners on this revision, which
+are the runs that `signoff run` repeats in CI.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | whole circuit, extracted array |
-| NTF zero b (coefficients) | 0.46 to 0.54 | 0.510 | 0.508 | 0.511 | extracted array |
-| residual pole abs(b - g a) (coefficients) | 0.05 | 0.011 | 0.009 | 0.012 | extracted array |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.026 | | | extracted array |
-| share coefficient a (coefficients) | | 0.499 | 0.499 | 0.499 | extracted array |
-| ns pair gain g (coefficients) | | 1.000 | 1.000 | 1.000 | schematic |
-| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.500 | 0.500 | 0.498 | whole circuit, extracted array |
+| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | whole circuit, extracted array |
+| model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and whole circuit |
+| NTF zero b (coefficients) | 0.46 to 0.54 | 0.507 | 0.513 | 0.507 | extracted array |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.010 | 0.014 | 0.011 | extracted array |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | extracted array |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | whole circuit, extracted array |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted array |
-| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00016 LSB | extracted array |
-| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic, half LSB from the extracted array's attenuation |
-| preamp gain (comparator) | | | 8.3 at -40 C, 6.5 at 125 C | | schematic |
+| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | extracted array |
+| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
-| total power (power) | 150 uW | 47.7 uW | | | whole circuit, extracted array, logic on the kit's transistor netlists |
-| in-band SNDR, -1 dBFS at 1037.6 Hz, 25 kHz band (model) | 66 dB | 75.08 dB | 75.62 dB | 74.23 dB | model with the corner's block parameters, extracted array (`signoff sim` of the model bench) |
-| in-band SNR gain of shaping (model, stretch) | 4 dB | 5.03 dB | 5.24 dB | 5.31 dB | model with the corner's block parameters, extracted array (`signoff sim` of the model bench) |
-| comparator input noise, an estimate from .noise (model bench) | | 0.33 mV | 0.27 mV | 0.41 mV | schematic, `signoff sim` of the model bench |
+| total power (power) | 150 uW | 47.8 uW | | | whole circuit, logic on the kit's transistor netlists |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.09 dB | 75.63 dB | 74.25 dB | model with the corner's block figures |
+| SNR gain of shaping (model, stretch) | 4 dB | 5.06 dB | 5.26 dB | 5.33 dB | model with the corner's block figures |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
-| codes unlike floor(level) next to the major carries, shaping off (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
-| routing DRC and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
+| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
+| logic testbench failures and unknown outputs after reset (logic) | 0 and 0 | 0 and 0 | | | RTL, gate netlist for the reset test |
+| routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
 | worst setup or hold slack of sar_ctrl, 5 % derate (flow) | 0 ns | | 0.92 ns | 0.26 ns | routed sar_ctrl with its extracted SPEF |
-| topl range over the run (adc) | | 0.145 to 1.381 V | 0.142 to 1.378 V | 0.148 to 1.371 V | whole circuit, extracted array |
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | extracted array |
 | array area with its dummies (cdac_array.toml, LVS) | | 14,236 um2 | | | extracted array |
 
 The drawn array passes the kit's DRC and LVS against cells/cdac_array.spice, and its planted fault
 (one MSB unit strapped to bit 8) fails LVS. In its own bench at typical the LSB half lies within
 0.09 % of its ideal weights, the bridge ratio is 0.031277 against 1/32, and the MSB bits lie within
-0.03 fF of their counts of mean units. The C_NS trim stays at one unit. With the extraction a moved
-from 0.4965 to 0.4987 and b from 0.5125 to 0.5097 at typical, and a second trim unit would take a
-about 0.008 lower, further from 0.5.
+0.03 fF of their counts of mean units. The C_NS trim stays at one unit, which gives a = 0.497 and
+b = 0.507 at typical.
 
 The comparator and droop benches take their LSB at the top node from VREF and the attenuation of
-the array with everything that loads top, measured in the same run: 0.927 (-40 C) and 0.910
-(125 C) at slow, and 0.886 at fast, so one LSB is 2.17, 2.13 and 2.08 mV there.
+the array with everything that loads top, measured in the same run: 0.926 (-40 C) and 0.927
+(125 C) at slow, and 0.915 at fast, so one LSB is about 2.17 and 2.14 mV there.
 
 The shaping row guards the noise-shaping path itself. Its level pairs are chosen so that the
 previous conversion's share lifts the second code of each pair by one (262.80 converts to 263 with
@@ -115,41 +114,33 @@ most a pair allows with a near 0.5. The row is the project's own and is not in t
 The plainsar row does the same for the plain SAR (ns_en low), with eight levels 0.1 LSB from the
 carries at 256, 384, 512, 640 and 768, each right after a trial that saturates the preamp.
 It holds both the C_NS clear switch (doc/failures.md, plain-SAR codes) and the drawn array's weights
-at the major carries to 0.1 LSB.
+at the major carries to 0.1 LSB. The codes_hot_low_supply row converts the eight levels at ff,
+1.62 V, 125 C, a crossing of the ranges where the top-node switches once leaked two codes away
+(doc/failures.md).
 
-The power at typical splits into 35.0 uW from VDD for the analog core, 2.6 uW from VREF, no net
-draw from VCM, and 10.1 uW for sar_ctrl on sky130_fd_sc_hd cells with the recorded decisions of
-one conversion replayed.
+The model bench simulates the blocks at its corner (coefficients, droop, offset without mismatch,
+the array's node capacitances and a .noise run of the preamp) and hands the figures to the
+real-number model (model/noosar_model.sv), which runs sar_ctrl itself and converts 8192 samples of
+a -1 dBFS sine on bin 17 at 500 kS/s. Every bin from 1 to 409 (24.96 kHz) except the signal counts
+as noise and distortion. The bit weights come from the extracted array, so a bridge drawn as three
+units (the planted fault bridge_three_units) makes the LSB half weigh 1.47 times its ideal and
+takes the SNDR to 49.8 dB at typical. The comparator noise is the preamp's whole output noise over
+its DC gain, an estimate, since ngspice has no periodic noise analysis. The adc bench runs the
+same model on its eight levels with the corner's block figures, without the comparator and kT/C
+noise that a transient does not have, and prints the worst difference from the transistors' codes.
+
+The logic bench (benches/logic.tcl) runs sar_ctrl around the model's analog core with ideal block
+figures in Icarus. It checks the codes with shaping off and on, the valid strobe, the three charge
+rules, ns_en changes and resets in the middle of a conversion, and it runs the reset test on the
+RTL and on the gate netlist with the kit's functional cell models. With shaping on, a level above
+1023.5 LSB clips at the top code, and the next code may then sit up to 0.75 LSB high.
 
 The flow bench takes sar_ctrl with rtl/sar_ctrl.sdc through the stock OpenROAD flow on sky130hd to
 its final stage and times the routed block with OpenSTA, one Liberty corner at a time. Its slow and
 fast columns are the kit's nearest views (ss at 1.60 V and -40 C, ff at 1.95 V and 100 C), because
 there are none at 1.62 V, 1.98 V or 125 C. The worst slack is a hold slack at both corners, on the
-feedback of the output register. Setup has at least 8.8 ns to spare, on the 10 ns bound of the rst_n
-and ns_en paths. The violations add the detailed router's DRC report to the antenna check at the end
-of routing.
-
-The logic bench (benches/logic.tcl) runs sar_ctrl around the model's analog core with ideal block
-figures in Icarus. It checks the codes with shaping off and on, the valid strobe, the three charge
-rules, ns_en changes and resets in the middle of a conversion, and it runs the reset test on the
-RTL and on the gate netlist with the kit's functional cell models. `signoff sim` at typical gave
-0 failures and 0 unknown outputs. With shaping on, a level above 1023.5 LSB clips at the top code,
-and the next code may then sit up to 0.75 LSB high.
-
-The model bench simulates the blocks at its corner (coefficients, droop, offset without mismatch,
-the array's node capacitances and a .noise run of the preamp) and hands the figures to the
-real-number model, which converts 8192 samples of a -1 dBFS sine on bin 17 at 500 kS/s. Every bin
-from 1 to 409 (24.96 kHz) except the signal counts as noise and distortion, and SNR leaves out
-the in-band harmonics. With shaping off the model gives 69.94 dB of SNDR at typical. The bit
-weights come from the extracted array, so a bridge drawn as three units (the planted fault
-bridge_three_units) makes the LSB half weigh 1.47 times its ideal and takes the SNDR to 49.8 dB
-at typical.
-The comparator noise is the preamp's whole output noise over its DC gain, since ngspice has no
-periodic noise analysis, and leaves out the latch's own noise.
-
-The model's agreement with the transistors is not measured yet, because the adc bench does not run
-the model yet. This row and every other open item are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+feedback of the output register. The violations add the detailed router's DRC report to the
+antenna check at the end of routing.
 
 ## Sign-off
 
@@ -159,6 +150,14 @@ limits, and plants the faults under tests/faults/ in a copy of the tree. There a
 configurations. signoff/noosar.toml judges the whole design against signoff/noosar.limits.toml,
 and signoff/cdac_array.toml judges the drawn array alone (DRC, LVS and its NTF zero) against
 signoff/cdac_array.limits.toml. Both limits files are locked copies that are never edited here.
+
+| Planted fault (tests/faults/) | Slip | Caught by |
+|---|---|---|
+| ns_pair_swapped | the preamp's ns pair wired with its inputs swapped | residual_pole (coefficients) |
+| ns_clear_inverted | the C_NS clear line inverted in adc_core | shaping |
+| bridge_three_units | the bridge drawn as three units | sndr (the model's weights from the extraction) |
+| msb_unit_on_bit8 | one MSB unit strapped to bit 8 in the layout | LVS of cdac_array.toml |
+| share_armed_early | the share cycle decoded one cycle early in sar_ctrl | logic_bench |
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
 the last line is SIGNOFF OPEN.
 
@@ -202,9 +201,11 @@ several times its measured run time.
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl, its timing constraints and its d_cosim wrapper |
+| model/ | the real-number model of the analog core and its run harness |
 | layout/ | the Magic script that draws the CDAC array |
 | benches/ | ngspice decks, the power, model and logic command benches, and the logic testbenches |
 | scripts/ | synthesis, the flow script, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| records/ | the configuration of the records made outside CI (doc/corners.md) |
 | tests/ | the measurement scripts' tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures met and the array's layout picture |
+| doc/ | the datasheet, the records at the crossings, the design review table, the design failures met, and the plots |

@@ -1,0 +1,192 @@
+# noosar datasheet
+
+noosar is a 10-bit fully differential SAR ADC with first-order passive noise shaping, made for
+the housekeeping channel of a SKY130 microcontroller. It converts at 500 kS/s from an 8 MHz
+clock, 16 cycles a conversion, with a 1.2 V reference and a 2.4 Vpp differential full scale. At
+the end of each conversion the residue on the DAC's top plates is shared onto C_NS, which drives
+a second input pair of the preamplifier during the next conversion. The quantization error is
+then shaped by 1 - 0.51 z^-1, which lifts the in-band SNDR over 25 kHz (OSR 10) by about 5 dB.
+With ns_en low the converter is a plain SAR.
+
+The analog core (sampler, split CDAC array with C_NS, bottom-plate drivers, C_NS switch,
+preamplifier and StrongARM latch) is hand-written SPICE on the sky130A PDK. The CDAC array is
+drawn in Magic and every bench simulates its extraction. The conversion logic, sar_ctrl, is
+SystemVerilog on sky130_fd_sc_hd.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.9 V common mode, 0.3 to 1.5 V each |
+| vref | in | 1.2 V reference, about 2.2 uA average at typical |
+| vcm | in | 0.9 V mid-rail, no net current |
+| clk | in | 8 MHz, 50 % duty |
+| rst_n | in | asynchronous reset, active low, also clears C_NS |
+| ns_en | in | static, 1 enables shaping, 0 disables the path and clears C_NS |
+| data[9:0] | out | code of the last conversion, offset binary, D = floor(512 + VIN / LSB) |
+| valid | out | high for one cycle after every conversion |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+One LSB is 2 VREF / 1024 = 2.344 mV of differential input.
+
+## Timing
+
+A conversion takes 16 clock cycles (2 us). The latch fires on the falling edge and its decision is
+registered on the next rising edge.
+
+| Cycle | Action |
+|---|---|
+| 0 to 2 | top, topl and bottom-plate switches on, the input is tracked |
+| 3 | rising edge: top and topl switches off (sampling instant); falling edge: bottom TGs off |
+| 4 to 13 | one decision a cycle, MSB first |
+| 14 | rising edge: final code applied; falling edge: residue shared onto C_NS |
+| 15 | rising edge: share off, data and valid updated; falling edge: drivers off |
+
+The input must be settled by the rising edge of cycle 3. A reset during a conversion discards it
+and clears C_NS, and the first conversion after reset starts at the first rising edge after
+rst_n goes high. After ns_en changes, codes are within the shaped span again by the third
+conversion (logic bench).
+
+## Figures
+
+Every figure below was measured on this revision. "Extracted" means that the CDAC array was
+simulated from its Magic extraction (capacitance only), with every other analog block on its
+schematic and estimated wire loads between blocks. "Model" means the real-number model with the
+block figures that the model bench measured at the same corner. Corners are typical (tt, 1.8 V,
+27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
+resistors and capacitors low). The margin is taken at the worst corner.
+
+The figures below come from `signoff sim` runs of the benches at the three corners on this
+revision, the same benches and corners that `signoff run` holds to the limits in CI:
+`signoff sim signoff/noosar.toml adc coefficients plainsar shaping --corner typical,slow,fast`,
+the same for droop, comparator, power and model, and the flow and logic benches at typical. The
+comparator's offset is from the 30-sample run of the offset bench in CI.
+
+| Figure | Limit | typical | slow | fast | Worst margin | Source |
+|---|---|---|---|---|---|---|
+| worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
+| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
+| NTF zero b (coefficients) | 0.46 to 0.54 | 0.507 | 0.513 | 0.507 | 0.027 (slow) | extracted |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.010 | 0.014 | 0.011 | 0.036 (slow) | extracted, schematic preamp |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | 0.025 | extracted, schematic preamp |
+| share gain a (coefficients) | | 0.497 | 0.499 | 0.496 | | extracted |
+| ns pair gain g (coefficients) | | 1.000 | 1.000 | 1.000 | | schematic |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | 0.043 (fast) | extracted, whole circuit |
+| timing faults (adc, project row) | 0 | 0 | 0 | 0 | | extracted, whole circuit |
+| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | 0.25 LSB | extracted |
+| resolve time of 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | 24.1 ns | schematic |
+| comparator offset sigma, 30 samples (offset) | 4 mV | 1.99 mV | | | 2.01 mV | schematic |
+| comparator input noise, an estimate from .noise (model) | | 0.33 mV | 0.27 mV | 0.41 mV | | schematic |
+| total power (power) | 150 uW | 47.8 uW | | | 102 uW | extracted, logic on the kit's cell netlists |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.09 dB | 75.63 dB | 74.25 dB | 8.25 dB (fast) | model |
+| in-band SNDR, stretch (model) | 70 dB | 75.09 dB | 75.63 dB | 74.25 dB | 4.25 dB (fast) | model |
+| SNR gain of shaping, stretch (model) | 4 dB | 5.06 dB | 5.26 dB | 5.33 dB | 1.06 dB (typical) | model |
+| in-band SNDR with ns_en low (model) | | 69.92 dB | 70.40 dB | 69.23 dB | | model |
+| model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted whole circuit |
+| codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | | extracted, whole circuit |
+| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | | extracted, whole circuit |
+| topl range over the run (adc) | | 0.145 to 1.390 V | 0.142 to 1.387 V | 0.148 to 1.378 V | | extracted, whole circuit |
+| logic testbench failures (logic) | 0 | 0 | | | | RTL with the model's analog core |
+| unknown outputs after reset (logic) | 0 | 0 | | | | RTL and gate netlist in Icarus |
+| routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | | stock OpenROAD flow on sky130hd |
+| worst setup or hold slack, 5 % derate (flow) | 0 ns | | 0.92 ns | 0.26 ns | 0.26 ns | routed sar_ctrl with its SPEF |
+| NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | 0.038 | extracted |
+
+The flow's slow and fast columns are the kit's nearest Liberty views (ss at 1.60 V and -40 C, ff at
+1.95 V and 100 C), because the kit has none at 1.62 V, 1.98 V or 125 C. The model is held to the
+transistors without its comparator and kT/C noise, because devices are silent in a transient. With
+that noise the model differs by one code at most (model_noisy_error_lsb 1 at every corner).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| CDAC array with C_NS and its dummy ring, both sides | 14,236 um2 | drawn, passes DRC and LVS (cdac_array.toml) |
+| sar_ctrl | 4,519 um2 (core 4,029 um2) | die of the stock flow's routed block (flow bench) |
+| sampler, drivers, C_NS switch, preamplifier and latch | about 2,500 um2 | an estimate, not drawn |
+| whole converter | about 21,000 um2 | an estimate |
+
+The estimate for the undrawn analog blocks counts the preamplifier's two input pairs (about
+520 um2 of gate) and its three poly resistors (650 um of 0.35 um poly) at about twice their own
+area once drawn, and about 500 um2 for the switches, drivers and latch.
+
+## Power
+
+| Supply | Power at typical |
+|---|---|
+| VDD, analog core and its kit-cell interface | 35.0 uW |
+| VREF | 2.6 uW |
+| VCM | 0.0 uW |
+| VDD, sar_ctrl on sky130_fd_sc_hd cells | 10.1 uW |
+| total | 47.8 uW |
+
+The power bench adds the analog supplies of a whole-circuit run over two conversions to a run of
+sar_ctrl alone on the kit's transistor netlists for one conversion with the same decisions
+replayed (`signoff sim signoff/noosar.toml power --corner typical`). At fast the same bench gives
+74.1 uW and at slow 32.9 uW. The preamplifier takes most of the analog figure (18 uA at typical).
+
+## Noise and SNDR
+
+The model bench measures the block figures at its corner (a, b, g and the residue's coupling onto
+ns from the coefficients bench, the attenuation and C_NS leakage from the droop bench, the
+systematic offset from the offset bench without mismatch, the comparator noise from a .noise run
+of the preamplifier, and the bit weights and kT/C from the extracted array's node capacitances)
+and hands them to the real-number model (model/noosar_model.sv). The model converts 8192 samples
+of a -1 dBFS sine on bin 17 (1037.6 Hz) at 500 kS/s, and every bin from 1 to 409 (24.96 kHz)
+except the signal counts as noise and distortion.
+
+| Figure at its corner (model bench) | typical | slow | fast |
+|---|---|---|---|
+| comparator noise at the top node, an estimate | 0.33 mV | 0.27 mV | 0.41 mV |
+| sampling kT/C, differential | 0.084 mV | 0.069 mV | 0.104 mV |
+| sharing kT/C on C_NS, differential | 0.058 mV | 0.048 mV | 0.072 mV |
+| top-node attenuation | 0.920 | 0.926 | 0.915 |
+| C_NS leakage over one period | 0.0006 % | 0.0006 % | 0.031 % |
+| SNDR, ns_en high | 75.09 dB | 75.63 dB | 74.25 dB |
+| SNR, ns_en high | 75.57 dB | 76.09 dB | 75.02 dB |
+| SNDR, ns_en low | 69.92 dB | 70.40 dB | 69.23 dB |
+
+The comparator noise is the preamplifier's whole output noise divided by its DC gain, because
+ngspice has no periodic noise analysis. The latch's own noise is left out. The SNDR figures are
+therefore estimates of the noise and exact for the model's weights and coefficients. A DAC with
+mismatch is not in the model's SNDR (the weights are those of the extracted array without
+mismatch).
+
+![Model output spectrum at typical](spectrum.png)
+
+The plots of this page are drawn by `make plots` (scripts/plots.tcl with gnuplot, and
+scripts/layout_png.py for the layout) from one model and adc run at typical on this revision.
+
+## Shaping on transistors
+
+The share updates C_NS as V_NS(n) = a r(n) + b V_NS(n - 1). The plot shows the residue and V_NS
+after each of the eight conversions of the adc bench at typical, on transistors and in the model
+with the same corner's block figures.
+
+![Residue and V_NS over the eight-conversion run](share.png)
+
+## Mismatch, crossings and overrange
+
+Ten fixed-seed mismatch samples of the whole circuit at typical stay within 1.90 LSB of every
+level, with the comparator's offset as the larger part (doc/corners.md). The common shift of the
+codes against the ideal loop, which stands for the converter's offset, lies between -0.63 and
++1.13 LSB, and the rest between 0 and 1.0 LSB. The comparator offset sigma is 1.99 mV at the top
+node, 0.92 LSB there.
+
+The adc, coefficients, comparator and droop benches pass at every crossing of the ranges (ss at
+125 C and at 1.98 V, ff at -40 C and at 1.62 V), with the typical codes and 0.70 LSB at worst. Levels
+near codes 31 and 992 at ff, 1.62 V, 125 C convert within 0.60 LSB with topl between 0.015 and
+1.393 V. The ff, 1.62 V, 125 C case first lost two codes to the top-node switches' leakage, which
+longer channels mended (doc/failures.md), and it is now a project row.
+
+After +1.1 or -1.1 of full scale the code clips at 1023 or 0, and the next conversion is about
+26 LSB off, because C_NS carries half of the large residue. The second conversion after the
+overrange is within 1 LSB again. topl stays within 0.098 to 1.385 V.
+
+## Layout
+
+![CDAC array layout](cdac_array.png)
+
+The array holds 16 x 24 unit slots of 4 x 4 um cap_mim_m3_1 with one ring of dummies. The MSB
+half of each side is point-symmetric about its centre, top straps run on metal4 with one metal5
+line over every unit row, and bottom plates leave on metal2 at the lower edge.
