@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_params.tcl]
 source [file join $root scripts spectrum.tcl]
+source [file join $root scripts model_run.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -15,10 +16,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     }
 }
 set folder $env(SIGNOFF_DIR)
-set runner $root/build/model/model_run.vvp
-if {![file readable $runner]} {
-    fail "build/model/model_run.vvp is missing (make model)"
-}
 
 # Record: -1 dBFS on bin 17 of 8192 conversions at 500 kS/s (1037.6 Hz), 25 kHz band.
 # Bin 17 is prime to 8192, so every conversion lands on its own phase.
@@ -43,27 +40,17 @@ foreach name {gamma a b g coupling leak offset noise ktc_sample ktc_share dac_of
 
 # Levels in LSB, code 512 at zero input
 set pi [expr {acos(-1)}]
-set channel [open $folder/model_levels.txt w]
+set levels {}
 for {set n 0} {$n < $count} {incr n} {
-    puts $channel [format %.6f [expr {512 + $amplitude * sin(2 * $pi * $signal_bin * $n / $count)}]]
-}
-close $channel
-
-set plusargs [list +levels=model_levels.txt +seed=$seed]
-dict for {name value} $params {
-    lappend plusargs [format "+%s=%.9g" $name $value]
+    lappend levels [format %.6f [expr {512 + $amplitude * sin(2 * $pi * $signal_bin * $n / $count)}]]
 }
 
 # Shaping on, then off
 foreach enable {1 0} {
-    set codes model_codes_ns$enable.txt
-    file delete $folder/$codes
-    if {[catch {exec sh -c "cd '$folder' && exec vvp -n '$runner' +codes=$codes +ns_en=$enable\
-            [join $plusargs] > model_run_ns$enable.log 2>&1"} message]} {
-        fail "vvp failed with ns_en=$enable ($message), see model_run_ns$enable.log"
+    if {[catch {model_run::convert $folder $root sine_ns$enable $levels $params $enable $seed} codes]} {
+        fail $codes
     }
-    if {[catch {spectrum::analyse [spectrum::read_codes $folder/$codes $count] \
-            $rate $signal_bin $band} result($enable)]} {
+    if {[catch {spectrum::analyse $codes $rate $signal_bin $band} result($enable)]} {
         fail $result($enable)
     }
 }

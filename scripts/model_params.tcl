@@ -7,16 +7,6 @@ namespace eval model_params {
     variable boltzmann 1.380649e-23
 }
 
-proc model_params::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A bench deck on this corner's header and cells: its title line is dropped and $ROOT set
 proc model_params::deck {title header netlist bench {edits {}}} {
     variable root
@@ -24,7 +14,7 @@ proc model_params::deck {title header netlist bench {edits {}}} {
         error "PDK_ROOT is not set"
     }
     set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    set lines [split [read_text [file join $root $bench]] \n]
+    set lines [split [deck::read_file [file join $root $bench]] \n]
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
     foreach {pattern replacement} $edits {
         if {![regsub -all -line $pattern $body $replacement body]} {
@@ -36,15 +26,7 @@ proc model_params::deck {title header netlist bench {edits {}}} {
 
 # Runs a deck in the folder and returns every 'name = number' that it printed
 proc model_params::simulate {folder name text wanted} {
-    set channel [open [file join $folder $name.sp] w]
-    puts $channel $text
-    close $channel
-
-    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b $name.sp > $name.log 2>&1"} message]} {
-        error "ngspice failed on $name.sp ($message)"
-    }
-    set log [read_text [file join $folder $name.log]]
-    deck::errors $log $name
+    set log [deck::run $folder $name $text]
     set values [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> key value]} {
@@ -116,7 +98,7 @@ proc model_params::noise {folder header netlist} {
 # The weights are only those of the drawn array when the cells hold its extraction, which is a
 # flat cdac_array with wiring capacitors and no cdac_side.
 proc model_params::check_extracted {netlist} {
-    set text [read_text $netlist]
+    set text [deck::read_file $netlist]
     if {![regexp -nocase {\n\.subckt\s+cdac_array\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
         error "$netlist holds no cdac_array"
     }

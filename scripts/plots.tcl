@@ -25,7 +25,7 @@ if {[catch {
     set full [expr {pow(512.0 * $count / 2, 2)}]
     foreach enable {1 0} {
         set powers($enable) [spectrum::bins [spectrum::read_codes \
-            [file join $run model typical model_codes_ns$enable.txt] $count]]
+            [file join $run model typical sine_ns$enable.codes] $count]]
     }
     set channel [open [file join $work spectrum.dat] w]
     for {set bin 1} {$bin <= $count / 2} {incr bin} {
