@@ -139,3 +139,21 @@ signoff sim signoff/noosar.toml adc --corner typical -j 2 --out build/signoff/le
 
 The coefficients bench was run the same way at slow and fast, adc and plainsar at every corner,
 and shaping at typical.
+
+## A whole-circuit run that once went wrong in CI
+
+In one CI run in a fresh clone (commit 99018c9, `.ci/run` with an empty HOME), the shaping bench
+at typical converted its first level, 250.77, to 438, and the five shaped codes after it were as far
+off, while the six plain codes of the same run were right. The run's deck, cells and logic were
+byte for byte those of the passing runs. The same deck, run again with ngspice in a copy of that
+run folder, gave the expected codes eight times out of eight: once alone, six times side by side,
+and once with the CI's empty environment. The two runs have the same initial transient solution
+and part ways during the first conversion.
+
+We have not found the cause. The only part of such a run that is not a plain ngspice solve is
+d_cosim's hand-over between ngspice and the Icarus thread, which in ngspice's source
+(src/xspice/verilog/coroutine_shim.h) waits on condition variables without a predicate, so a
+spurious wake-up could let both threads run at once. This is a reading of the source, not a
+reproduced failure. The bench and its row stay as they are, and the run is written down here. A
+repeat in CI would point at the same place, because every whole-circuit bench (adc, plainsar,
+shaping, power) runs sar_ctrl through d_cosim.
