@@ -8,6 +8,10 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
 
+# ngspice's d_cosim compares the first output of the logic with storage it never initialised
+# (doc/failures.md), so new heap memory is filled with a byte that is no valid logic value.
+export MALLOC_PERTURB_ := 165
+
 .PHONY: all rtl model layout plots sim test unit signoff clean mismatch crossings overrange
 
 all: rtl model layout

@@ -158,7 +158,13 @@ signoff/cdac_array.limits.toml. Both limits files are locked copies that are nev
 | bridge_three_units | the bridge drawn as three units | sndr (the model's weights from the extraction) |
 | msb_unit_on_bit8 | one MSB unit strapped to bit 8 in the layout | LVS of cdac_array.toml |
 | share_armed_early | the share cycle decoded one cycle early in sar_ctrl | logic_bench |
-Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
+Only a run whose last line is SIGNOFF PASS is signed off.
+
+The Makefile exports MALLOC_PERTURB_=165 to every command it runs. ngspice 45's d_cosim compares
+the logic's first output with storage that it never initialised, so without that variable a
+whole-circuit bench can lose a control edge depending on what the heap held (doc/failures.md).
+A `signoff sim` or `signoff run` typed by hand needs the same variable, for example
+`MALLOC_PERTURB_=165 signoff sim signoff/noosar.toml shaping --corner typical`. While rows stand in `signoff/pending`
 the last line is SIGNOFF OPEN.
 
 ## Building and testing

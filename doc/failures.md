@@ -140,20 +140,25 @@ signoff sim signoff/noosar.toml adc --corner typical -j 2 --out build/signoff/le
 The coefficients bench was run the same way at slow and fast, adc and plainsar at every corner,
 and shaping at typical.
 
-## A whole-circuit run that once went wrong in CI
+## Whole-circuit codes that depended on the environment
 
-In one CI run in a fresh clone (commit 99018c9, `.ci/run` with an empty HOME), the shaping bench
-at typical converted its first level, 250.77, to 438, and the five shaped codes after it were as far
-off, while the six plain codes of the same run were right. The run's deck, cells and logic were
-byte for byte those of the passing runs. The same deck, run again with ngspice in a copy of that
-run folder, gave the expected codes eight times out of eight: once alone, six times side by side,
-and once with the CI's empty environment. The two runs have the same initial transient solution
-and part ways during the first conversion.
+In CI, in a fresh clone with an empty HOME, the shaping bench at typical converted its first level,
+250.77, to 438, and the five shaped codes after it were as far off, while the six plain codes of
+the same run were right. It did so in two CI runs with the same wrong codes, and again with the
+exact environment of the failing process (captured from /proc) in its own folder. The same deck
+passed in `signoff sim`, in `signoff run --only spec` with another output folder, alone, six at a
+time, under ten busy processes, and with any one of the fifteen environment variables removed.
+A result that moves with the size of the environment points at memory read before it was written.
 
-We have not found the cause. The only part of such a run that is not a plain ngspice solve is
-d_cosim's hand-over between ngspice and the Icarus thread, which in ngspice's source
-(src/xspice/verilog/coroutine_shim.h) waits on condition variables without a predicate, so a
-spurious wake-up could let both threads run at once. This is a reading of the source, not a
-reproduced failure. The bench and its row stay as they are, and the run is written down here. A
-repeat in CI would point at the same place, because every whole-circuit bench (adc, plainsar,
-shaping, power) runs sar_ctrl through d_cosim.
+valgrind on the failing deck reports conditional jumps on uninitialised heap memory in XSPICE's
+digital code models (digital.cm), allocated by the event-state realloc. ngspice's d_cosim code
+model (src/xspice/icm/digital/d_cosim/cfunc.mod) allocates its output-state storage with
+cm_event_alloc and never writes it before it compares each new output bit of the co-simulation
+against it. A bit whose first change happens to equal the leftover value is not passed on, so the
+analog blocks keep the bit's initial ZERO until the logic changes it again. Which bit, and
+whether any, depends on what the heap held before, which is why the environment moved it.
+
+Fix: the Makefile runs signoff with MALLOC_PERTURB_ set, which makes glibc fill new heap memory
+with one fixed byte. The leftover state is then never a valid logic value, so every first change
+is passed on. The failing environment converts every code right with it. This is a fault of the
+tool, not of the circuit, and a `signoff sim` typed by hand needs the same variable (README).
