@@ -194,11 +194,12 @@ because it fails as installed. LVS of the drawn array is made by signoff with Ma
 ### Run times
 
 Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
-whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner and the
-shaping deck (24.3 us, twelve conversions) about 2.5 minutes. The model bench takes about 45 s
-at one corner in `signoff sim`, most of it in its block decks. In the whole `.ci/run` (350 s wall
-time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 218 s
-and the two planted faults 120 s. The flow bench takes about 1.5 minutes on two cores. Each bench's `minutes` setting in signoff/noosar.toml leaves
+whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner, and the adc
+bench about 3 minutes with the block decks and model runs for the agreement figure. The shaping
+deck (24.3 us, twelve conversions) takes about 2.5 minutes, the model bench about 45 s at one
+corner, and the flow bench about 1.5 minutes on two cores. In the whole `.ci/run` (515 s wall
+time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 325 s and
+the four planted faults 175 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
 several times its measured run time.
 
 ## Repository

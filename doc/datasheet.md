@@ -60,7 +60,9 @@ The figures below come from `signoff sim` runs of the benches at the three corne
 revision, the same benches and corners that `signoff run` holds to the limits in CI:
 `signoff sim signoff/noosar.toml adc coefficients plainsar shaping --corner typical,slow,fast`,
 the same for droop, comparator, power and model, and the flow and logic benches at typical. The
-comparator's offset is from the 30-sample run of the offset bench in CI.
+comparator's offset is from the 30-sample run of the offset bench in CI. The CI run of this
+revision (`.ci/run` in a fresh clone, SIGNOFF PASS for both configurations) gave the same
+figures for every row.
 
 | Figure | Limit | typical | slow | fast | Worst margin | Source |
 |---|---|---|---|---|---|---|
