@@ -17,7 +17,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     }
 }
 set folder $env(SIGNOFF_DIR)
-set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : 1}]
 
 # Another level file can stand in for the eight levels, for records away from the rows
@@ -37,7 +36,7 @@ if {[catch {
         error "the deck did not take $levels_file"
     }
     set deck "noosar adc: whole core on transistors with sar_ctrl in d_cosim\n"
-    append deck ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$kit\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
+    append deck ".include \"$env(SIGNOFF_HEADER)\"\n.include \"[deck::kit]\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
     append deck [deck::cosim $body $folder $root]
     set output [deck::run $folder adc $deck]
     dict for {name value} [deck::values $output] {

@@ -6,13 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts logic_power.tcl]
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root scripts deck.tcl]
 
 proc fail {message} {
     puts stderr "power: $message"
@@ -25,26 +19,22 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     }
 }
 set folder $env(SIGNOFF_DIR)
-set kit $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-if {![file readable $root/build/rtl/sar_ctrl.vvp]} {
-    fail "build/rtl/sar_ctrl.vvp is missing (make rtl)"
+if {[catch {
+    set kit [deck::kit]
+    set core [deck::flatten $root/cells/adc_core.spice $root]
+    set cosim [deck::cosim [deck::flatten $root/rtl/sar_ctrl_cosim.spice $root] $folder $root]
+} message]} {
+    fail $message
 }
-
-# Icarus reads the design from a link in the run folder, because ngspice lowers the case of sim_args
-file delete $folder/sar_ctrl.vvp
-file link -symbolic $folder/sar_ctrl.vvp $root/build/rtl/sar_ctrl.vvp
-set cosim [string map [list {$ROOT/build/rtl/sar_ctrl.vvp} ./sar_ctrl.vvp] [read_text $root/rtl/sar_ctrl_cosim.spice]]
-regsub -all -line {^\.include\s+\S+$} [read_text $root/cells/adc_core.spice] "" core
 
 # Analog deck
 # Level 700.45 gives a mixed code, so both driver states and several trials of each side toggle.
 set level 700.45
 set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @KIT@ $kit \
-    @COMPARATOR@ $root/cells/comparator.spice @LEVEL@ $level] {noosar power: analog core over three conversions
+    @LEVEL@ $level] {noosar power: analog core over three conversions
 .include "@HEADER@"
 .include "@KIT@"
 .include "@NETLIST@"
-.include "@COMPARATOR@"
 .param dif = {(@LEVEL@ - 512) * 2 * vref / 1024}
 
 vdd vdd 0 {vdd}
@@ -87,18 +77,8 @@ tran 1n 6.3u
 .endc
 .end
 }
-set channel [open $folder/power_analog.sp w]
-puts $channel $deck
-close $channel
-
-if {[catch {exec sh -c "cd '$folder' && exec ngspice -b power_analog.sp > power_analog.log 2>&1"} message]} {
-    fail "ngspice failed on power_analog.sp ($message)"
-}
-set log [read_text $folder/power_analog.log]
-foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|failed!|aborted} $line]} {
-        fail "'[string trim $line]' in power_analog.log"
-    }
+if {[catch {deck::run $folder power_analog $deck} log]} {
+    fail $log
 }
 set values [dict create]
 foreach line [split $log \n] {

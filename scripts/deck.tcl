@@ -47,6 +47,14 @@ proc deck::body {path root {substitutions {}}} {
     return [string range $text [expr {[string first \n $text] + 1}] end]
 }
 
+# The kit's sky130_fd_sc_hd transistor netlists, for the cells between logic and analog blocks
+proc deck::kit {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+}
+
 # Links the logic into the run folder and points d_cosim at the link, because ngspice
 # lowers the case of sim_args and the project may sit under a path with capitals.
 proc deck::cosim {text folder root} {

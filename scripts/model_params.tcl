@@ -7,15 +7,11 @@ namespace eval model_params {
     variable boltzmann 1.380649e-23
 }
 
-# A bench deck on this corner's header and cells: its title line is dropped and $ROOT set
+# A bench deck on this corner's header and cells, without its title line
 proc model_params::deck {title header netlist bench {edits {}}} {
     variable root
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    set lines [split [deck::read_file [file join $root $bench]] \n]
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    set kit [deck::kit]
+    set body [deck::body [file join $root $bench] $root]
     foreach {pattern replacement} $edits {
         if {![regsub -all -line $pattern $body $replacement body]} {
             error "$bench has no line matching '$pattern'"
