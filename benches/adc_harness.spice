@@ -20,16 +20,18 @@ rclk clksrc clk 50
 * reset released in the low phase, so conversion 1 starts at 250 ns
 vrst rstsrc 0 pwl(0 0 190n 0 191n {vdd})
 rrst rstsrc rst_n 50
+vensrc ensrc 0 {vdd}
+ren ensrc en 50
 
 * input and ns_en through 50 ohm
 rinp inpsrc vinp 50
 rinn innsrc vinn 50
 rnsen nsensrc ns_en 50
 
-xcore vinp vinn vref vcm clk smp_top smp_bot drv_en
+xcore vinp vinn vref vcm clk en smp_top smp_bot drv_en
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + share ns_clr cmp_en dcmp vdd 0 adc_core
 
-xlogic clk rst_n ns_en dcmp smp_top smp_bot drv_en
+xlogic clk rst_n en ns_en dcmp smp_top smp_bot drv_en
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 share ns_clr cmp_en
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sar_ctrl_cosim

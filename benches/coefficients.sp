@@ -72,7 +72,7 @@ xswitch top_p top_n ns_p ns_n vcm share share_b clr clr_b vdd 0 ns_switch
 
 * comparator as the load of top and ns, latch held in reset as in the share cycle
 xclkoff vdd 0 0 vdd vdd latch_clk sky130_fd_sc_hd__inv_1
-xload top_p top_n ns_p ns_n latch_clk load_q load_qb vdd 0 comparator
+xload top_p top_n ns_p ns_n latch_clk load_q load_qb 0 vdd 0 comparator
 
 * second comparator for g, each pair swept in turn around the top common mode
 vgmp gmp_src 0 0.92
@@ -83,7 +83,7 @@ vgnp gnp_src 0 0.92
 rgnp gnp_src gnp 50
 vgnn gnn_src 0 0.92
 rgnn gnn_src gnn 50
-xgain gmp gmn gnp gnn latch_clk gain_q gain_qb vdd 0 comparator
+xgain gmp gmn gnp gnn latch_clk gain_q gain_qb 0 vdd 0 comparator
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ xenb cmp_en 0 0 vddd vddd cmp_en_b sky130_fd_sc_hd__inv_1
 xnor clk cmp_en_b 0 0 vddd vddd clk_nor sky130_fd_sc_hd__nor2_1
 xclkbuf clk_nor 0 0 vddd vddd clk_latch sky130_fd_sc_hd__buf_2
 
-xdut top_p top_n ns_p ns_n clk_latch q qb vdda 0 comparator
+xdut top_p top_n ns_p ns_n clk_latch q qb 0 vdda 0 comparator
 
 * top-node LSB lane on its own supply
 vddl vddl 0 {vdd}

@@ -24,7 +24,7 @@ xcnsn ns_n 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * latch held in reset as the preamp's load
 xclkoff vdd 0 0 vdd vdd latch_clk sky130_fd_sc_hd__inv_1
 
-xdut top_p top_n ns_p ns_n latch_clk q qb vdd 0 comparator
+xdut top_p top_n ns_p ns_n latch_clk q qb 0 vdd 0 comparator
 
 .control
 set num_threads=1

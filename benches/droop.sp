@@ -33,7 +33,7 @@ rln1 vcm topl_n1 50
 xarray1 top_p1 top_n1 topl_p1 topl_n1 ns_p1 ns_n1
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_array
 xswitch1 top_p1 top_n1 ns_p1 ns_n1 vcm share share_b clr clr_b vdd 0 ns_switch
-xload1 top_p1 top_n1 ns_p1 ns_n1 latch_clk q1 qb1 vdd 0 comparator
+xload1 top_p1 top_n1 ns_p1 ns_n1 latch_clk q1 qb1 0 vdd 0 comparator
 
 rtp2 lo_src top_p2 50
 rtn2 hi_src top_n2 50
@@ -42,7 +42,7 @@ rln2 vcm topl_n2 50
 xarray2 top_p2 top_n2 topl_p2 topl_n2 ns_p2 ns_n2
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_array
 xswitch2 top_p2 top_n2 ns_p2 ns_n2 vcm share share_b clr clr_b vdd 0 ns_switch
-xload2 top_p2 top_n2 ns_p2 ns_n2 latch_clk q2 qb2 vdd 0 comparator
+xload2 top_p2 top_n2 ns_p2 ns_n2 latch_clk q2 qb2 0 vdd 0 comparator
 
 rtp3 hi_src top_p3 50
 rtn3 lo_src top_n3 50
@@ -51,7 +51,7 @@ rln3 vcm topl_n3 50
 xarray3 top_p3 top_n3 topl_p3 topl_n3 ns_p3 ns_n3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_array
 xswitch3 top_p3 top_n3 ns_p3 ns_n3 vcm share share_b clr clr_b vdd 0 ns_switch
-xload3 top_p3 top_n3 ns_p3 ns_n3 latch_clk q3 qb3 vdd 0 comparator
+xload3 top_p3 top_n3 ns_p3 ns_n3 latch_clk q3 qb3 0 vdd 0 comparator
 
 rtp4 hi_src top_p4 50
 rtn4 lo_src top_n4 50
@@ -60,7 +60,7 @@ rln4 vcm topl_n4 50
 xarray4 top_p4 top_n4 topl_p4 topl_n4 ns_p4 ns_n4
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_array
 xswitch4 top_p4 top_n4 ns_p4 ns_n4 vcm share share_b clr clr_b vdd 0 ns_switch
-xload4 top_p4 top_n4 ns_p4 ns_n4 latch_clk q4 qb4 vdd 0 comparator
+xload4 top_p4 top_n4 ns_p4 ns_n4 latch_clk q4 qb4 0 vdd 0 comparator
 
 * top-node LSB lane
 vrefl lane_vref 0 {vref}

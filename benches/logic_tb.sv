@@ -13,6 +13,7 @@ module logic_tb;
     real        vin;
     logic       clk;
     logic       rst_n;
+    logic       en = 1'b1;
     logic       ns_en;
     logic       dcmp;
     logic       smp_top;
@@ -28,6 +29,7 @@ module logic_tb;
     sar_ctrl control (
         .clk     (clk),
         .rst_n   (rst_n),
+        .en      (en),
         .ns_en   (ns_en),
         .dcmp    (dcmp),
         .smp_top (smp_top),

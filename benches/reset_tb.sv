@@ -10,6 +10,7 @@ module reset_tb;
 
     logic       clk;
     logic       rst_n;
+    logic       en = 1'b1;
     logic       ns_en;
     logic       dcmp;
     logic       smp_top;
@@ -25,6 +26,7 @@ module reset_tb;
     sar_ctrl control (
         .clk     (clk),
         .rst_n   (rst_n),
+        .en      (en),
         .ns_en   (ns_en),
         .dcmp    (dcmp),
         .smp_top (smp_top),

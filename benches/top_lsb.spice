@@ -15,7 +15,7 @@ xsampler vcm vcm vref vcm top_p top_n topl_p topl_n
 + bot bot bot bot bot bot bot bot bot bot bot
 + low high low high vdd 0 sampler
 xswitch top_p top_n ns_p ns_n vcm low high low high vdd 0 ns_switch
-xcomp top_p top_n ns_p ns_n low q qb vdd 0 comparator
+xcomp top_p top_n ns_p ns_n low q qb 0 vdd 0 comparator
 
 * routing from the array to the switch and comparator, estimate as in adc_core
 cwtopp top_p 0 5f

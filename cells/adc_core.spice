@@ -8,11 +8,12 @@ xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 xinv in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
 .ends adc_core_line
 
-.subckt adc_core vinp vinn vref vcm clk smp_top smp_bot drv_en
+.subckt adc_core vinp vinn vref vcm clk en smp_top smp_bot drv_en
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + share ns_clr cmp_en dcmp vdd vss
 
-* control lines from the logic
+* power-down straight from the pin, control lines from the logic
+xlen en en_i en_b vdd vss adc_core_line
 xlsmpt smp_top smp_top_i smp_top_b vdd vss adc_core_line
 xlsmpb smp_bot smp_bot_i smp_bot_b vdd vss adc_core_line
 xldrv drv_en drv_en_i drv_en_b vdd vss adc_core_line
@@ -47,7 +48,7 @@ xarray top_p top_n topl_p topl_n ns_p ns_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt vss cdac_array
 xnsw top_p top_n ns_p ns_n vcm share_i share_b clr_i clr_b vdd vss ns_switch
-xcomp top_p top_n ns_p ns_n clk_latch q qb vdd vss comparator
+xcomp top_p top_n ns_p ns_n clk_latch q qb en_b vdd vss comparator
 
 * decision to the logic
 xdcmp q vss vss vdd vdd dcmp sky130_fd_sc_hd__buf_1

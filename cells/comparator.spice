@@ -1,8 +1,8 @@
 * comparator: preamp and latch, with estimated wire loads
 
-.subckt comparator inp inn nsp nsn clk q qb vdd vss
+.subckt comparator inp inn nsp nsn clk q qb en_b vdd vss
 
-xpreamp inp inn nsp nsn outp outn vdd vss preamp
+xpreamp inp inn nsp nsn outp outn en_b vdd vss preamp
 xlatch outp outn clk q qb vdd vss latch
 
 * wire loads, estimates until the comparator is drawn

@@ -1,11 +1,16 @@
 * preamp: two NMOS pairs into shared poly loads, resistor-defined bias
 
-.subckt preamp inp inn nsp nsn outp outn vdd vss
+.subckt preamp inp inn nsp nsn outp outn en_b vdd vss
 
 * bias reference
 * About 2.7 uA at typical from (vdd - vgs) across 400 kohm. The pair currents then scale inversely with
 * the poly sheet resistance, which holds the gain within 6.5 to 10.7 over corners (comparator bench).
-xrbias vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=430
+xrbias bias_top bias vss sky130_fd_pr__res_high_po w=0.35 l=430
+
+* power-down, en_b high: the resistor is cut at vdd and the bias node clamped to vss
+* The cut drops a few mV at 2.7 uA, against 1.1 V across the resistor.
+xcut bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdiode1 bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode2 bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -17,6 +17,7 @@ module model_run;
         .vin   (vin),
         .clk   (clk),
         .rst_n (rst_n),
+        .en    (1'b1),
         .ns_en (ns_en),
         .data  (data),
         .valid (valid)

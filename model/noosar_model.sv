@@ -112,6 +112,7 @@ module noosar_model (
     input  real        vin,
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
     input  logic       ns_en,
     output logic [9:0] data,
     output logic       valid
@@ -129,6 +130,7 @@ module noosar_model (
     sar_ctrl control (
         .clk     (clk),
         .rst_n   (rst_n),
+        .en      (en),
         .ns_en   (ns_en),
         .dcmp    (dcmp),
         .smp_top (smp_top),

@@ -8,6 +8,7 @@
 module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,
     input  logic       ns_en,
     input  logic       dcmp,
     output logic       smp_top,
@@ -31,13 +32,17 @@ module sar_ctrl (
     logic       sample_hold;
     logic       share_armed;
     logic       drive_done;
+    logic       reset_n;
 
     assign cycle_next = cycle + 4'd1;
 
+    // Power-down holds the logic in reset
+    assign reset_n = rst_n & en;
+
     // Sequencer and rising-edge controls
     // Reset parks the counter in cycle 15, so the first rising edge after reset is cycle 0.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             cycle          <= 4'd15;
             smp_top        <= 1'b1;
             cmp_en         <= 1'b0;
@@ -55,9 +60,9 @@ module sar_ctrl (
     end
 
     // Falling-edge controls
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sample_hold <= 1'b0;
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sample_hold <= 1'b1;
             share_armed <= 1'b0;
             drive_done  <= 1'b0;
         end else begin
@@ -67,18 +72,19 @@ module sar_ctrl (
         end
     end
 
-    // Bottom TGs open half a cycle after the top switches, and drivers release
-    // half a cycle after the share ends, holding the final code until then.
-    assign smp_bot = smp_top | sample_hold;
+    // Bottom TGs close and open half a cycle after the top switches, so top is already held
+    // at VREF when the plates swing to the input. Drivers release half a cycle after the share
+    // ends, holding the final code until then.
+    assign smp_bot = sample_hold;
     assign share   = share_armed & in_share_cycle;
     assign drv_en  = converting & ~drive_done;
-    assign ns_clr  = ~(rst_n & ns_en);
+    assign ns_clr  = ~(reset_n & ns_en);
 
     // SAR register
     // The decision of cycle k (4 to 13) is registered at the rising edge that ends it
     // and belongs to bit 13 - k. A high dcmp means the trial was above the input.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             dac <= MSB_TRIAL;
         end else if (cycle_next == 4'd0) begin
             dac <= MSB_TRIAL;
@@ -93,8 +99,8 @@ module sar_ctrl (
     end
 
     // Output register
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             data  <= 10'd0;
             valid <= 1'b0;
         end else begin

@@ -4,11 +4,11 @@
 // is the vector's top bit. Both concatenations below therefore follow the node order
 // of the sar_ctrl_cosim subcircuit exactly.
 //
-//   in[3]       clk           out[26]     smp_top
-//   in[2]       rst_n         out[25]     smp_bot
-//   in[1]       ns_en         out[24]     drv_en
-//   in[0]       dcmp          out[23:14]  dac9 .. dac0
-//                             out[13]     share
+//   in[4]       clk           out[26]     smp_top
+//   in[3]       rst_n         out[25]     smp_bot
+//   in[2]       en            out[24]     drv_en
+//   in[1]       ns_en         out[23:14]  dac9 .. dac0
+//   in[0]       dcmp          out[13]     share
 //                             out[12]     ns_clr
 //                             out[11]     cmp_en
 //                             out[10:1]   data9 .. data0
@@ -17,7 +17,7 @@
 `timescale 1ps / 1ps
 
 module sar_ctrl_cosim (
-    input  logic [3:0]  in,
+    input  logic [4:0]  in,
     output logic [26:0] out
 );
 
@@ -32,8 +32,9 @@ module sar_ctrl_cosim (
     logic       valid;
 
     sar_ctrl control (
-        .clk     (in[3]),
-        .rst_n   (in[2]),
+        .clk     (in[4]),
+        .rst_n   (in[3]),
+        .en      (in[2]),
         .ns_en   (in[1]),
         .dcmp    (in[0]),
         .smp_top (smp_top),

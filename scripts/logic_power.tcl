@@ -50,6 +50,8 @@ proc logic_power::deck {header pattern} {
     lappend lines "* static inputs"
     lappend lines "vrst rst_source 0 pwl(0 0 [ns [expr {$start - $period / 2}]] 0 [ns [expr {$start - $period / 2 + 1e-9}]] {vdd})"
     lappend lines "rrst rst_source rst_n 50"
+    lappend lines "ven en_source 0 {vdd}"
+    lappend lines "ren en_source en 50"
     lappend lines "vns_en ns_en_source 0 {vdd}"
     lappend lines "rns_en ns_en_source ns_en 50"
     lappend lines ""
@@ -66,7 +68,7 @@ proc logic_power::deck {header pattern} {
     lappend lines "rdecision decision_source decision 50"
     lappend lines "xdecision decision vss vss vdd_load vdd_load dcmp sky130_fd_sc_hd__inv_1"
     lappend lines ""
-    lappend lines "xlogic clk rst_n ns_en dcmp [join $outputs " "] vdd_logic vss sar_ctrl_hd"
+    lappend lines "xlogic clk rst_n en ns_en dcmp [join $outputs " "] vdd_logic vss sar_ctrl_hd"
     lappend lines ""
     lappend lines "* loads"
     foreach output $outputs {
