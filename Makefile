@@ -4,6 +4,11 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+# sar_ctrl instantiates the kit's and2 and clock gate, so Icarus takes the kit's functional
+# models as libraries and elaborates only the cells in use
+HD_MODELS := -DFUNCTIONAL -DUNIT_DELAY= -l $(HD_VERILOG)/primitives.v -l $(HD_VERILOG)/sky130_fd_sc_hd.v
 
 # Yosys's abc can hang with a long TMPDIR
 export TMPDIR := /tmp
@@ -23,7 +28,7 @@ build/rtl:
 	mkdir -p $@
 
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv | build/rtl
-	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^
+	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^ $(HD_MODELS)
 
 build/rtl/sar_ctrl_hd.v build/rtl/sar_ctrl_hd.json &: rtl/sar_ctrl.sv scripts/sar_ctrl_synth.tcl | build/rtl
 	yosys -q -l build/rtl/sar_ctrl_synth.log -c scripts/sar_ctrl_synth.tcl
@@ -36,7 +41,7 @@ model: build/model/model_run.vvp
 
 build/model/model_run.vvp: model/model_run.sv model/noosar_model.sv rtl/sar_ctrl.sv
 	mkdir -p build/model
-	iverilog -g2012 -s model_run -o $@ $^
+	iverilog -g2012 -s model_run -o $@ $^ $(HD_MODELS)
 
 # CDAC array, drawn from the kit's MIM generator
 layout: build/layout/cdac_array.gds

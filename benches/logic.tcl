@@ -46,6 +46,7 @@ foreach name {SIGNOFF_DIR PDK_ROOT} {
 }
 set folder $env(SIGNOFF_DIR)
 set cells $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+set kit_models [list -l $cells/primitives.v -l $cells/sky130_fd_sc_hd.v]
 set source $root/rtl/sar_ctrl.sv
 set netlist $root/build/rtl/sar_ctrl_hd.v
 
@@ -58,12 +59,20 @@ if {[file mtime $netlist] < [file mtime $source]} {
 }
 
 # Self-checking testbench
+# The RTL instantiates the kit's and2 and clock gate, which come from the kit's functional models
 set log [simulate $folder logic_tb logic_tb \
-    [list $root/model/noosar_model.sv $source $root/benches/logic_tb.sv]]
+    [list $root/model/noosar_model.sv $source $root/benches/logic_tb.sv {*}$kit_models] \
+    {-DFUNCTIONAL -DUNIT_DELAY=}]
 set failures [tally $log logic_tb failures FAIL]
+foreach line [split $log \n] {
+    if {[string match "latency *" $line]} {
+        puts "logic_tb: $line"
+    }
+}
 
 # Reset test on the RTL and on the kit's functional cell models
-set log [simulate $folder reset_rtl reset_tb [list $root/benches/reset_tb.sv $source]]
+set log [simulate $folder reset_rtl reset_tb [list $root/benches/reset_tb.sv $source {*}$kit_models] \
+    {-DFUNCTIONAL -DUNIT_DELAY=}]
 set unknown_rtl [tally $log reset_rtl unknown_outputs UNKNOWN]
 set log [simulate $folder reset_gates reset_tb \
     [list $root/benches/reset_tb.sv $cells/primitives.v $cells/sky130_fd_sc_hd.v $netlist] \

@@ -13,7 +13,7 @@ module logic_tb;
     real        vin;
     logic       clk;
     logic       rst_n;
-    logic       en = 1'b1;
+    logic       en;
     logic       ns_en;
     logic       dcmp;
     logic       smp_top;
@@ -65,8 +65,9 @@ module logic_tb;
     always #(HALF) clk = ~clk;
 
     // Charge rules
-    // A reset abandons the conversion and moves every line at once, so the rules are judged
-    // with rst_n high. Each check waits 1 ps, which lets every edge of the same instant land.
+    // A reset or power-down abandons the conversion and moves every line at once, so the rules
+    // are judged with rst_n and en high. Each check waits 1 ps, which lets every edge of the
+    // same instant land.
     real top_on_at     = -1.0e12;
     real top_off_at    = -1.0e12;
     real share_off_at  = -1.0e12;
@@ -83,7 +84,7 @@ module logic_tb;
         real  at;
         logic running;
         at = $realtime;
-        running = rst_n;
+        running = rst_n & en;
         #1;
         if (running)
             assert (!share && at - share_off_at >= PERIOD)
@@ -95,7 +96,7 @@ module logic_tb;
         real  at;
         logic running;
         at = $realtime;
-        running = rst_n;
+        running = rst_n & en;
         #1;
         if (running)
             assert (!smp_top && at - top_off_at >= PERIOD)
@@ -103,23 +104,23 @@ module logic_tb;
                                   (at - top_off_at) / 1000.0, smp_top));
     end
 
-    always @(dac or drv_en) begin
+    always @(dac or drv_en or smp_bot) begin
         real  at;
         logic running;
         at = $realtime;
-        running = rst_n;
+        running = rst_n & en;
         #1;
         if (running)
             assert (!share && at - share_off_at >= HALF)
-            else report($sformatf("bottom plates moved %0.1f ns after the share (share %b, dac %b, drv_en %b)",
-                                  (at - share_off_at) / 1000.0, share, dac, drv_en));
+            else report($sformatf("bottom plates moved %0.1f ns after the share (share %b, dac %b, drv_en %b, smp_bot %b)",
+                                  (at - share_off_at) / 1000.0, share, dac, drv_en, smp_bot));
     end
 
     always @(posedge drv_en) begin
         real  at;
         logic running;
         at = $realtime;
-        running = rst_n;
+        running = rst_n & en;
         #1;
         if (running)
             assert (!smp_bot && at - bottom_off_at >= HALF)
@@ -127,76 +128,121 @@ module logic_tb;
                                   (at - bottom_off_at) / 1000.0, smp_bot));
     end
 
+    // Bottom TGs follow the top switches by half a cycle each way, and never meet the drivers
     always @(posedge smp_bot) begin
         real  at;
         logic running;
         at = $realtime;
-        running = rst_n;
+        running = rst_n & en;
         #1;
-        if (running)
+        if (running) begin
             assert (!drv_en && at - drive_off_at >= HALF)
             else report($sformatf("bottom TGs on %0.1f ns after the drivers (drv_en %b)",
                                   (at - drive_off_at) / 1000.0, drv_en));
+            assert (smp_top && at - top_on_at == HALF)
+            else report($sformatf("bottom TGs on %0.1f ns after the top switches (smp_top %b)",
+                                  (at - top_on_at) / 1000.0, smp_top));
+        end
     end
 
-    // Valid and data
-    // Sampled 1 ps after each rising edge. The first valid after a release comes on its 16th edge.
-    integer     cycles_since_valid = 0;
-    logic       last_valid = 1'b0;
+    always @(negedge smp_bot) begin
+        real  at;
+        logic running;
+        at = $realtime;
+        running = rst_n & en;
+        #1;
+        if (running)
+            assert (!smp_top && at - top_off_at == HALF)
+            else report($sformatf("bottom TGs off %0.1f ns after the top switches (smp_top %b)",
+                                  (at - top_off_at) / 1000.0, smp_top));
+    end
+
+    // Conversion sequence
+    // Sampled 1 ps after each rising edge. The top switches open at the rising edge of cycle 3,
+    // and valid must follow exactly 12 edges later, at cycle 15, and at no other edge. A reset or
+    // power-down forgets the conversion in flight, so any valid before the next sampling instant
+    // belongs to a discarded conversion.
+    integer     edges_since_sampling = -1;
+    logic       last_smp_top = 1'b1;
+    logic       last_running = 1'b0;
     logic [9:0] last_data = 10'd0;
 
     always @(posedge clk) begin
+        logic running_at_edge;
+        logic running;
+        running_at_edge = rst_n & en;
         #1;
-        if (!rst_n) begin
-            cycles_since_valid = 0;
+        running = running_at_edge & rst_n & en;
+        if (!running) begin
+            edges_since_sampling = -1;
+            if (!running_at_edge && valid !== 1'b0)
+                report($sformatf("valid %b in reset or power-down", valid));
         end else begin
-            cycles_since_valid++;
-            if (valid === 1'b1) begin
-                if (last_valid === 1'b1)
-                    report("valid high for more than one cycle");
-                else if (cycles_since_valid != 16)
-                    report($sformatf("valid after %0d cycles", cycles_since_valid));
-                cycles_since_valid = 0;
-            end else if (valid !== 1'b0) begin
-                report($sformatf("valid is %b", valid));
-            end else if (cycles_since_valid > 16) begin
-                report("no valid in 16 cycles");
-                cycles_since_valid = 0;
+            if (last_smp_top === 1'b1 && smp_top === 1'b0) begin
+                if (edges_since_sampling >= 0 && edges_since_sampling != 15)
+                    report($sformatf("sampling instant %0d cycles after the last one", edges_since_sampling + 1));
+                edges_since_sampling = 0;
+            end else if (edges_since_sampling >= 0) begin
+                edges_since_sampling++;
             end
-            if (data !== last_data && valid !== 1'b1)
+            if (edges_since_sampling == 12) begin
+                if (valid !== 1'b1)
+                    report($sformatf("valid %b 12 cycles after the sampling instant", valid));
+            end else if (valid !== 1'b0) begin
+                report(edges_since_sampling < 0 ? $sformatf("valid %b for a discarded conversion", valid)
+                                                : $sformatf("valid %b %0d cycles after the sampling instant",
+                                                            valid, edges_since_sampling));
+            end
+            if (last_running && data !== last_data && valid !== 1'b1)
                 report($sformatf("data changed from %0d to %0d between valids", last_data, data));
         end
-        last_valid = valid;
+        last_smp_top = smp_top;
+        last_running = running;
         last_data = data;
     end
 
-    // ns_clr against ns_en and reset
+    // A valid carries the whole code, which the SAR register still holds through cycle 15
+    always @(valid or data) begin
+        logic running;
+        running = rst_n & en;
+        #1;
+        if (valid === 1'b1 && (data !== dac || !running))
+            report($sformatf("valid with data %b, SAR register %b, rst_n %b, en %b", data, dac, rst_n, en));
+    end
+
+    // ns_clr against ns_en, reset and power-down
+    // C_NS is cleared whenever any of the three pins is low, and free from the sampling instant
+    // to the valid of every conversion with ns_en high.
     task automatic check_clear(input string when);
-        if (ns_clr !== ~(rst_n & ns_en))
-            report($sformatf("ns_clr %b with rst_n %b and ns_en %b %s", ns_clr, rst_n, ns_en, when));
+        if (!(rst_n && en && ns_en) && ns_clr !== 1'b1)
+            report($sformatf("ns_clr %b with rst_n %b, en %b and ns_en %b %s", ns_clr, rst_n, en, ns_en, when));
+        if (rst_n && en && ns_en && edges_since_sampling >= 0 && ns_clr !== 1'b0)
+            report($sformatf("ns_clr %b during a conversion with shaping on %s", ns_clr, when));
         if (ns_clr === 1'b1 && analog.v_ns != 0.0)
             report($sformatf("C_NS at %g V while cleared %s", analog.v_ns, when));
     endtask
 
-    always @(ns_en or rst_n) begin
+    always @(ns_en or rst_n or en) begin
         #1;
-        check_clear("after a change of ns_en or rst_n");
+        check_clear("after a change of ns_en, rst_n or en");
     end
 
     always @(posedge clk) begin
-        #1;
+        #2;
         check_clear("at a rising edge");
     end
 
     // Reset values
-    task automatic check_reset(input string when);
+    // In the cycles between a release and the sampling instant every line keeps its reset value,
+    // except ns_clr, which may fall once the synchronised reset has released.
+    task automatic check_reset(input string when, input logic with_clear = 1'b1);
         string wrong = "";
         if (smp_top !== 1'b1) wrong = {wrong, $sformatf(" smp_top %b", smp_top)};
         if (smp_bot !== 1'b1) wrong = {wrong, $sformatf(" smp_bot %b", smp_bot)};
         if (drv_en !== 1'b0) wrong = {wrong, $sformatf(" drv_en %b", drv_en)};
         if (dac !== MSB_TRIAL) wrong = {wrong, $sformatf(" dac %b", dac)};
         if (share !== 1'b0) wrong = {wrong, $sformatf(" share %b", share)};
-        if (ns_clr !== 1'b1) wrong = {wrong, $sformatf(" ns_clr %b", ns_clr)};
+        if (with_clear && ns_clr !== 1'b1) wrong = {wrong, $sformatf(" ns_clr %b", ns_clr)};
         if (cmp_en !== 1'b0) wrong = {wrong, $sformatf(" cmp_en %b", cmp_en)};
         if (data !== 10'd0) wrong = {wrong, $sformatf(" data %b", data)};
         if (valid !== 1'b0) wrong = {wrong, $sformatf(" valid %b", valid)};
@@ -205,8 +251,8 @@ module logic_tb;
             report({"not in reset ", when, ":", wrong});
     endtask
 
-    // Held for three cycles, checked after every edge, then released off an edge
-    task automatic hold_reset(input string when);
+    // Held for three cycles, checked after every edge
+    task automatic hold_low(input string when);
         #1;
         check_reset(when);
         repeat (3) begin
@@ -217,17 +263,73 @@ module logic_tb;
             #1;
             check_reset(when);
         end
-        #(PERIOD / 8);
-        rst_n = 1'b1;
     endtask
 
+    // Release
+    // The pin rises at an offset after a rising edge. The conversion must start on the third
+    // rising edge after it, or on the fourth when the pin rises inside the first synchroniser
+    // flop's setup window. When en rises inside a clock pulse, the and2 passes a runt that counts
+    // as the first edge, and that runt may be missed, since the flop's clear lifts at that instant.
+    localparam time SETUP_WINDOW = 500;
+
+    event   released;
+    string  release_label;
+    integer release_edges;
+    logic   release_late;
+
+    task automatic release_pin(input string pin, input time offset, input string when);
+        @(posedge clk);
+        #(offset);
+        release_label = $sformatf("%s at %0.3f ns after an edge %s", pin, offset / 1000.0, when);
+        release_edges = 0;
+        release_late = PERIOD - offset <= SETUP_WINDOW;
+        if (pin == "en") begin
+            if (clk === 1'b1) begin
+                release_edges = 1;
+                release_late = 1'b1;
+            end
+            en = 1'b1;
+        end else begin
+            rst_n = 1'b1;
+        end
+        -> released;
+    endtask
+
+    // The sampling instant is the first output event, three edges after the start
+    always @(released) begin
+        string  label;
+        integer edges;
+        logic   late;
+        logic   dropped;
+        integer latency;
+        label = release_label;
+        edges = release_edges;
+        late = release_late;
+        dropped = 1'b0;
+        do begin
+            @(posedge clk);
+            edges++;
+            #1;
+            if (!(rst_n && en))
+                dropped = 1'b1;
+            else if (smp_top === 1'b1)
+                check_reset({"before the first sampling instant after ", label}, 1'b0);
+        end while (!dropped && smp_top === 1'b1 && edges < 12);
+        if (!dropped) begin
+            latency = edges - 3;
+            $display("latency %s: conversion starts on edge %0d", label, latency);
+            if (!(latency == 3 || (late && latency == 4)))
+                report($sformatf("conversion starts on edge %0d after %s", latency, label));
+        end
+    end
+
     // Conversions
-    // convert is called right after the previous valid, or while reset is held, so the level is
-    // in place well before the sampling instant at the end of cycle 2.
+    // convert is called right after the previous valid, or right after a release, so the level
+    // is in place well before the sampling instant at the end of cycle 2.
     task automatic convert(input real level, output integer code);
         vin = (level - 512.0) * LSB;
         code = -1;
-        for (int edge_count = 0; edge_count < 20 && code < 0; edge_count++) begin
+        for (int edge_count = 0; edge_count < 24 && code < 0; edge_count++) begin
             @(posedge clk);
             #1;
             if (valid === 1'b1) begin
@@ -237,7 +339,7 @@ module logic_tb;
             end
         end
         if (code < 0)
-            report($sformatf("no valid within 20 cycles converting %.2f", level));
+            report($sformatf("no valid within 24 cycles converting %.2f", level));
     endtask
 
     task automatic check_plain(input string what, input real level, input integer code);
@@ -272,16 +374,31 @@ module logic_tb;
     real drop_levels []  = '{300.5, 262.85, 700.5, 511.85, 255.9, 640.1};
     real raise_levels [] = '{640.1, 300.5, 262.85, 700.5, 511.85, 255.9};
 
+    // Release offsets after a rising edge: early and late in the clock pulse, either side of the
+    // falling edge, in the low phase and inside the setup window
+    time  release_offsets [] = '{200, 20_000, 62_300, 62_700, 90_000, 124_700, 124_950};
+    real  release_levels []  = '{998.15, 25.15, 262.85, 511.85, 767.85, 383.9, 640.1};
+
+    // Times after cycle 0 at which en falls: every half cycle, then around the share and the valid
+    // edge down to the picosecond
+    time  drop_times [$];
+    time  drop_times_share [] = '{29 * HALF - 1, 29 * HALF, 29 * HALF + 1, 29 * HALF + HALF / 2,
+                                  30 * HALF - 1, 30 * HALF, 30 * HALF + 1};
+
     integer code;
 
     initial begin
         vin = 0.0;
         ns_en = 1'b0;
         rst_n = 1'b0;
+        en = 1'b0;
 
-        // Power-up reset
+        // Power-up, rst_n released in power-down
         #(2 * PERIOD + PERIOD / 4);
-        hold_reset("at power-up");
+        hold_low("at power-up");
+        rst_n = 1'b1;
+        hold_low("in power-down");
+        release_pin("en", HALF + PERIOD / 8, "at power-up");
 
         // Plain codes
         foreach (levels[i]) begin
@@ -353,8 +470,8 @@ module logic_tb;
         repeat (10) @(posedge clk);
         #(PERIOD / 3);
         rst_n = 1'b0;
-        vin = (998.15 - 512.0) * LSB;
-        hold_reset("during the decisions");
+        hold_low("during the decisions");
+        release_pin("rst_n", HALF + PERIOD / 8, "during the decisions");
         convert(998.15, code);
         check_plain("first conversion after a reset during the decisions", 998.15, code);
 
@@ -363,11 +480,82 @@ module logic_tb;
         @(posedge share);
         #(PERIOD / 8);
         rst_n = 1'b0;
-        hold_reset("during a share");
+        hold_low("during a share");
+        release_pin("rst_n", HALF + PERIOD / 8, "during a share");
         convert(25.15, code);
         check_plain("first conversion after a reset during a share", 25.15, code);
         convert(262.85, code);
         check_shaped("second conversion after a reset during a share", 262.85, code);
+
+        // Release phases
+        // Each release follows a shaped conversion at k + 0.5, whose share a missed clear would
+        // carry into the first code.
+        foreach (release_offsets[i]) begin
+            convert(300.5, code);
+            #(PERIOD / 3);
+            rst_n = 1'b0;
+            hold_low("before a release of rst_n");
+            release_pin("rst_n", release_offsets[i], "");
+            convert(release_levels[i], code);
+            check_plain($sformatf("first conversion after rst_n rose %0.3f ns after an edge",
+                                  release_offsets[i] / 1000.0), release_levels[i], code);
+
+            convert(300.5, code);
+            #(PERIOD / 3);
+            en = 1'b0;
+            hold_low("before a release of en");
+            release_pin("en", release_offsets[i], "");
+            convert(release_levels[i], code);
+            check_plain($sformatf("first conversion after en rose %0.3f ns after an edge",
+                                  release_offsets[i] / 1000.0), release_levels[i], code);
+        end
+
+        // rst_n pulsed in power-down
+        // The synchronisers start together once en rises, so the latency stays at three edges.
+        convert(300.5, code);
+        en = 1'b0;
+        hold_low("in power-down before a reset");
+        rst_n = 1'b0;
+        hold_low("in power-down and reset");
+        rst_n = 1'b1;
+        hold_low("in power-down after a reset");
+        release_pin("en", 40_000, "after a reset in power-down");
+        convert(262.85, code);
+        check_plain("first conversion after a reset in power-down", 262.85, code);
+
+        // en rising with rst_n still low
+        convert(300.5, code);
+        en = 1'b0;
+        rst_n = 1'b0;
+        hold_low("in power-down and reset");
+        release_pin("en", 40_000, "with rst_n low");
+        hold_low("in reset with en high");
+        release_pin("rst_n", 100_000, "after en");
+        convert(262.85, code);
+        check_plain("first conversion after rst_n rose behind en", 262.85, code);
+
+        // en dropped at every phase of a conversion
+        // The conversion in flight follows one at k + 0.5, so its share and C_NS are never zero. It
+        // must give no valid, C_NS must be cleared, and the first conversion after the release must
+        // convert 262.85 to 262, where a share left behind would give 263. The valid edge and the
+        // edges of the share are also hit 1 ps early, on time and 1 ps late.
+        for (int half_cycle = 0; half_cycle < 32; half_cycle++)
+            drop_times.push_back(half_cycle * HALF + HALF / 3);
+        foreach (drop_times_share[i])
+            drop_times.push_back(drop_times_share[i]);
+        foreach (drop_times[i]) begin
+            convert(300.5, code);
+            vin = (700.5 - 512.0) * LSB;
+            @(posedge clk);
+            #(drop_times[i]);
+            en = 1'b0;
+            hold_low($sformatf("after en fell %0.3f ns into a conversion", drop_times[i] / 1000.0));
+            release_pin("en", release_offsets[i % release_offsets.size()],
+                        $sformatf("after en fell %0.3f ns into a conversion", drop_times[i] / 1000.0));
+            convert(262.85, code);
+            check_plain($sformatf("first conversion after en fell %0.3f ns into a conversion",
+                                  drop_times[i] / 1000.0), 262.85, code);
+        end
 
         $display("failures = %0d", failures);
         $finish;
@@ -375,7 +563,7 @@ module logic_tb;
 
     // A stuck sequence ends the run with its count rather than hanging
     initial begin
-        #(400 * 16 * PERIOD);
+        #(800 * 16 * PERIOD);
         report("timeout");
         $display("failures = %0d", failures);
         $finish;

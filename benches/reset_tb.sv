@@ -1,4 +1,4 @@
-// Reset test of sar_ctrl: output bits left unknown by reset
+// Reset test of sar_ctrl: output bits left unknown by reset and power-down
 // It runs on the RTL (rtl/sar_ctrl.sv) and on the gate netlist build/rtl/sar_ctrl_hd.v with the
 // kit's functional cell models, where a flop without reset really shows up as X.
 
@@ -10,7 +10,7 @@ module reset_tb;
 
     logic       clk;
     logic       rst_n;
-    logic       en = 1'b1;
+    logic       en;
     logic       ns_en;
     logic       dcmp;
     logic       smp_top;
@@ -87,6 +87,7 @@ module reset_tb;
         dcmp = 1'b0;
         ns_en = 1'b1;
         rst_n = 1'b1;
+        en = 1'b1;
 
         // Powered up with the flops unknown and the clock running
         repeat (3) @(posedge clk);
@@ -102,6 +103,33 @@ module reset_tb;
         #(PERIOD / 8);
         sample("right after release");
         sample_cycles(20, "after release");
+
+        // Power-down off an edge, released inside a clock pulse, where the and2 passes a runt
+        #(PERIOD / 8);
+        en = 1'b0;
+        #(PERIOD / 8);
+        sample("right after en fell");
+        sample_cycles(4, "in power-down");
+        @(posedge clk);
+        #(PERIOD / 8);
+        en = 1'b1;
+        #(PERIOD / 8);
+        sample("right after en rose");
+        sample_cycles(20, "after en rose");
+
+        // Reset pulsed in power-down, en released in the low phase
+        #(PERIOD / 8);
+        en = 1'b0;
+        sample_cycles(2, "in power-down");
+        rst_n = 1'b0;
+        sample_cycles(2, "in power-down and reset");
+        rst_n = 1'b1;
+        sample_cycles(2, "in power-down after a reset");
+        #(PERIOD / 8);
+        en = 1'b1;
+        #(PERIOD / 8);
+        sample("right after en rose");
+        sample_cycles(20, "after en rose");
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

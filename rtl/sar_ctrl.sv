@@ -1,9 +1,9 @@
 // Conversion control of noosar. A 4-bit counter steps through the 16 cycles of a
 // conversion: cycles 0 to 2 sample, cycles 4 to 13 take one comparator decision each
 // into the SAR register that drives the DAC, and cycle 14 shares the residue onto C_NS.
-// The code reaches data with a one-cycle valid strobe at the start of cycle 15, and every
-// analog control line comes from a flop or from one gate joining a rising-edge flop and a
-// falling-edge flop that never change together, so no line can glitch.
+// The code reaches data with a one-cycle valid strobe at the start of cycle 15. The clock
+// reaches the sequencer only through a kit clock gate that the synchronised en opens, and
+// both en and rst_n assert the reset at once but release it on a clock edge.
 
 module sar_ctrl (
     input  logic       clk,
@@ -32,16 +32,64 @@ module sar_ctrl (
     logic       sample_hold;
     logic       share_armed;
     logic       drive_done;
+    logic       enable_clock;
+    logic       enable_meta;
+    logic       enable_sync;
+    logic       gated_clock;
+    logic       reset_clear_n;
+    logic       reset_meta;
+    logic       reset_sync;
     logic       reset_n;
 
     assign cycle_next = cycle + 4'd1;
 
-    // Power-down holds the logic in reset
-    assign reset_n = rst_n & en;
+    // Enable synchroniser and clock gate
+    // The and2 stops every clock edge while en is low, so nothing toggles in power-down. When
+    // en rises inside a clock pulse the and2 passes a runt, which only the first flop of each
+    // synchroniser can take, because the second flops are cleared until that instant.
+    sky130_fd_sc_hd__and2_1 enable_and (
+        .A (clk),
+        .B (en),
+        .X (enable_clock)
+    );
+
+    always_ff @(posedge enable_clock or negedge en) begin
+        if (!en) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            enable_sync <= enable_meta;
+        end
+    end
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (enable_clock),
+        .GATE (enable_sync),
+        .GCLK (gated_clock)
+    );
+
+    // Reset synchroniser
+    // It runs on the and2's clock, next to the enable synchroniser, so that both release
+    // together and the gate opens on the first edge out of reset. Behind the gate it would
+    // only start once the gate is open, two edges late.
+    assign reset_clear_n = rst_n & en;
+
+    always_ff @(posedge enable_clock or negedge reset_clear_n) begin
+        if (!reset_clear_n) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+    end
+
+    assign reset_n = reset_sync;
 
     // Sequencer and rising-edge controls
     // Reset parks the counter in cycle 15, so the first rising edge after reset is cycle 0.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             cycle          <= 4'd15;
             smp_top        <= 1'b1;
@@ -60,7 +108,7 @@ module sar_ctrl (
     end
 
     // Falling-edge controls
-    always_ff @(negedge clk or negedge reset_n) begin
+    always_ff @(negedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             sample_hold <= 1'b1;
             share_armed <= 1'b0;
@@ -83,7 +131,7 @@ module sar_ctrl (
     // SAR register
     // The decision of cycle k (4 to 13) is registered at the rising edge that ends it
     // and belongs to bit 13 - k. A high dcmp means the trial was above the input.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             dac <= MSB_TRIAL;
         end else if (cycle_next == 4'd0) begin
@@ -99,7 +147,7 @@ module sar_ctrl (
     end
 
     // Output register
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             data  <= 10'd0;
             valid <= 1'b0;

@@ -83,6 +83,9 @@ proc net {bit} {
 
 set supply {VPWR vdd VPB vdd VGND vss VNB vss}
 
+# Outputs that a cell may leave open, such as the unused half of a tie cell
+set open_outputs {sky130_fd_sc_hd__conb_1 {HI LO}}
+
 set lines [list "* $subckt_name on sky130_fd_sc_hd, written by scripts/hd_spice.tcl from [file tail $json_file]" ""]
 lappend lines ".subckt $subckt_name [join $port_list " "] vdd vss"
 set count 0
@@ -93,12 +96,15 @@ dict for {instance cell} [dict get $module cells] {
         exit 1
     }
     set connections [dict get $cell connections]
+    incr count
     set nodes {}
     foreach pin [dict get $pin_order $type] {
         if {[dict exists $supply $pin]} {
             lappend nodes [dict get $supply $pin]
         } elseif {[dict exists $connections $pin]} {
             lappend nodes [net [lindex [dict get $connections $pin] 0]]
+        } elseif {[dict exists $open_outputs $type] && $pin in [dict get $open_outputs $type]} {
+            lappend nodes "open_x${count}_$pin"
         } else {
             puts stderr "hd_spice: pin $pin of $instance ($type) is not connected"
             exit 1
@@ -110,7 +116,6 @@ dict for {instance cell} [dict get $module cells] {
             exit 1
         }
     }
-    incr count
     lappend lines "x$count [join $nodes " "] $type"
 }
 lappend lines ".ends" ""

@@ -4,6 +4,8 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 set out build/rtl
 set dont_use {-dont_use *lpflow* -dont_use *probe*}
 
+# Kit cells instantiated in the RTL stay as they are
+yosys read_liberty -lib $liberty
 yosys read_slang rtl/sar_ctrl.sv
 yosys hierarchy -check -top sar_ctrl
 yosys synth -top sar_ctrl -flatten
@@ -20,4 +22,7 @@ yosys opt_clean -purge
 
 yosys tee -o $out/sar_ctrl_hd.stat stat -liberty $liberty
 yosys write_verilog -noattr $out/sar_ctrl_hd.v
+
+# The kit's cell views are left out of the JSON, which must hold sar_ctrl alone
+yosys delete =A:blackbox
 yosys write_json $out/sar_ctrl_hd.json
