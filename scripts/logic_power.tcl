@@ -21,16 +21,19 @@ proc logic_power::ns {seconds} {
 }
 
 # Deck
-# Reset is released in the settle cycle, cycle 0 of the conversion starts at the first
-# rising edge, and the average runs over the 16 cycles from there.
+# en and rst_n start low, which clears both synchronisers, and rise together half a cycle
+# before the first rising edge. Cycle 0 of the conversion is the third rising edge, and the
+# average runs over the 16 cycles from there.
 proc logic_power::deck {header pattern} {
     variable root
     variable period
     variable outputs
 
     set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    set start $period
+    set first_edge $period
+    set start [expr {$first_edge + 2 * $period}]
     set stop [expr {$start + 16 * $period}]
+    set release [expr {$first_edge - $period / 2}]
 
     lappend lines "sar_ctrl logic power over one conversion"
     lappend lines ".include \"$header\""
@@ -43,14 +46,15 @@ proc logic_power::deck {header pattern} {
     lappend lines "vground vss 0 0"
     lappend lines ""
     lappend lines "* clock, first rising edge at the end of the settle cycle"
-    lappend lines "vclk clk_source 0 pulse(0 {vdd} [ns [expr {$start - 0.5e-9}]] 1n 1n [ns [expr {$period / 2 - 1e-9}]] [ns $period])"
+    lappend lines "vclk clk_source 0 pulse(0 {vdd} [ns [expr {$first_edge - 0.5e-9}]] 1n 1n [ns [expr {$period / 2 - 1e-9}]] [ns $period])"
     lappend lines "rclk clk_source clk_pad 50"
     lappend lines "xclock clk_pad vss vss vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_2"
     lappend lines ""
-    lappend lines "* static inputs"
-    lappend lines "vrst rst_source 0 pwl(0 0 [ns [expr {$start - $period / 2}]] 0 [ns [expr {$start - $period / 2 + 1e-9}]] {vdd})"
+    lappend lines "* enable, reset and shaping"
+    set rise "pwl(0 0 [ns $release] 0 [ns [expr {$release + 1e-9}]] {vdd})"
+    lappend lines "vrst rst_source 0 $rise"
     lappend lines "rrst rst_source rst_n 50"
-    lappend lines "ven en_source 0 {vdd}"
+    lappend lines "ven en_source 0 $rise"
     lappend lines "ren en_source en 50"
     lappend lines "vns_en ns_en_source 0 {vdd}"
     lappend lines "rns_en ns_en_source ns_en 50"

@@ -22,28 +22,44 @@ proc decision_level {deck time} {
     return $level
 }
 
+# Start of cycle 0 in seconds, read back from the deck's average window
+proc cycle_zero {deck} {
+    regexp {avg i\(vlogic\) from=([0-9.]+)n} $deck -> from
+    return [expr {($from + 1) * 1e-9}]
+}
+
 test pattern-replayed {each decision is held, inverted, from its falling edge to the next} -body {
     set deck [logic_power::deck /tmp/none.spice 1100000001]
+    set start [cycle_zero $deck]
     set levels {}
     foreach cycle {4 5 6 12 13} {
         # middle of the second half of the cycle, then early in the next cycle
-        lappend levels [decision_level $deck [expr {125e-9 * (1 + $cycle) + 95e-9}]]
-        lappend levels [decision_level $deck [expr {125e-9 * (2 + $cycle) + 30e-9}]]
+        lappend levels [decision_level $deck [expr {$start + 125e-9 * $cycle + 95e-9}]]
+        lappend levels [decision_level $deck [expr {$start + 125e-9 * (1 + $cycle) + 30e-9}]]
     }
     set levels
 } -result {0 0 0 0 vdd vdd vdd vdd 0 0}
 
 test pattern-order {swapping the pattern swaps the first and last decisions} -body {
     set deck [logic_power::deck /tmp/none.spice 0000000001]
-    list [decision_level $deck [expr {125e-9 * 5 + 95e-9}]] [decision_level $deck [expr {125e-9 * 14 + 95e-9}]]
+    set start [cycle_zero $deck]
+    list [decision_level $deck [expr {$start + 125e-9 * 4 + 95e-9}]] \
+        [decision_level $deck [expr {$start + 125e-9 * 13 + 95e-9}]]
 } -result {vdd 0}
 
-test clock-and-window {cycle 0 starts at the first rising edge and the average spans 16 cycles} -body {
+test clock-and-window {cycle 0 is the third rising edge and the average spans 16 cycles} -body {
     set deck [logic_power::deck /tmp/none.spice 1010110010]
     regexp {pulse\(0 \{vdd\} ([0-9.]+)n 1n 1n [0-9.]+n 125.000n\)} $deck -> delay
     regexp {avg i\(vlogic\) from=([0-9.]+)n to=([0-9.]+)n} $deck -> from to
-    list [expr {$delay + 0.5}] [expr {$to - $from}]
-} -result {125.0 2000.0}
+    list [expr {$delay + 0.5}] [expr {$from + 1}] [expr {$to - $from}]
+} -result {125.0 375.0 2000.0}
+
+test release {en and rst_n rise together half a cycle before the first rising edge} -body {
+    set deck [logic_power::deck /tmp/none.spice 1010110010]
+    regexp {vrst rst_source 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n \{vdd\}\)} $deck -> rst_low rst_high
+    regexp {ven en_source 0 pwl\(0 0 ([0-9.]+)n 0 ([0-9.]+)n \{vdd\}\)} $deck -> en_low en_high
+    list $rst_low $rst_high $en_low $en_high
+} -result {62.500 63.500 62.500 63.500}
 
 test garbled-pattern {a pattern that is not ten decisions fails} -body {
     logic_power::run /tmp/logic_power_test /tmp/none.spice 10101
