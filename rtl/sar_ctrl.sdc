@@ -3,7 +3,9 @@
 current_design sar_ctrl
 
 # Clock
-# sar_ctrl has rising-edge and falling-edge registers, so every half cycle is a path.
+# sar_ctrl has rising-edge and falling-edge registers, so every half cycle is a path. The clock
+# reaches the synchronisers through the kit and2 with en, and the rest through the clock gate
+# behind it, and timing follows it through both cells.
 set period 125.0
 create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
@@ -12,12 +14,13 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Port groups
 set analog_controls [get_ports {smp_top smp_bot drv_en dac[*] share cmp_en}]
 set bus_outputs [get_ports {data[*] valid}]
-set unclocked_inputs [get_ports {rst_n ns_en}]
+set static_inputs [get_ports ns_en]
+set synchronised_inputs [get_ports {rst_n en}]
 
 # Drivers and loads
 # dcmp comes from the latch through a buf_1, the other inputs from buf_2 cells of the microcontroller.
 # Every analog control line drives a buf_2 and an inv_2 of the interface (6.5 fF) and up to 100 um of wire.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n ns_en}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en ns_en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports dcmp]
 set_load 0.015 [concat $analog_controls [get_ports ns_clr]]
 set_load 0.010 $bus_outputs
@@ -47,7 +50,14 @@ set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay $analog_controls
 set_output_delay {*}$outside -max 25.0 $bus_outputs
 set_output_delay {*}$outside -min 0.0 $bus_outputs
 
-# rst_n is asynchronous and ns_en is static, so their paths (register resets, share_armed and
-# the combinational ns_clr) get a 10 ns bound and no hold check.
-set_max_delay 10.0 -ignore_clock_latency -from $unclocked_inputs
-set_false_path -hold -from $unclocked_inputs
+# ns_en is static, so its paths (share_armed and the combinational ns_clr) get a 10 ns bound and
+# no hold check.
+set_max_delay 10.0 -ignore_clock_latency -from $static_inputs
+set_false_path -hold -from $static_inputs
+
+# rst_n and en are asynchronous. They clear the synchronisers at once and are released through
+# two flops, where only the first can go metastable and the second holds a cleared value until the
+# next edge, so no path from either pin has a timing requirement. en's gating check at the and2
+# goes with them, because a runt there reaches only the first synchroniser flops. The synchronised
+# reset that leaves reset_sync is a clocked path, and its recovery and removal are timed.
+set_false_path -from $synchronised_inputs

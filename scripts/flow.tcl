@@ -59,7 +59,10 @@ detailed_placement
 }
 
 # The hold margin covers the difference between the flow's two corners in one session and
-# our timing with one corner loaded at a time.
+# our timing with one corner loaded at a time. The core margin keeps the pins clear of a met4
+# power stripe at the core's edge, whose via stacks to the rails reach met3 up to 0.8 um outside
+# the core. With the stock 1 um, pins on the right edge sat 0.03 um from those vias, and the
+# detailed router could not clear the met3 spacing.
 set config [join [list \
     "export DESIGN_NAME = sar_ctrl" \
     "export DESIGN_NICKNAME = sar_ctrl" \
@@ -74,6 +77,7 @@ set config [join [list \
     "export SLOW_LIB_FILES = $liberty(slow)" \
     "export FAST_LIB_FILES = $liberty(fast)" \
     "export CORE_UTILIZATION = 35" \
+    "export CORE_MARGIN = 3" \
     "export HOLD_SLACK_MARGIN = 0.2" \
     "export SKIP_CTS_REPAIR_TIMING = 1" \
     "export POST_CTS_TCL = $work/post_cts.tcl" \

@@ -162,3 +162,26 @@ Fix: the Makefile runs signoff with MALLOC_PERTURB_ set, which makes glibc fill 
 with one fixed byte. The leftover state is then never a valid logic value, so every first change
 is passed on. The failing environment converts every code right with it. This is a fault of the
 tool, not of the circuit, and a `signoff sim` typed by hand needs the same variable (README).
+
+## Gate netlist refused with the synchronisers' tie cell
+
+After the en and rst_n synchronisers went into sar_ctrl, `make rtl` stopped in
+scripts/hd_spice.tcl with "pin LO of ... (sky130_fd_sc_hd__conb_1) is not connected". The first
+flop of each synchroniser loads a constant 1, Yosys ties it with conb_1, and hilomap connects
+only the HI output. hd_spice treats every unconnected pin as an error, because an open input would
+float in ngspice.
+
+Fix: hd_spice lets conb_1 leave either output open and gives the open pin a node of its own
+(open_xN_LO). Every other unconnected pin still fails the build.
+
+## Flow stuck on met3 spacing at the right-edge pins
+
+With the synchronisers and the clock gate added, the flow bench timed out after 10 minutes in the
+detailed router, which stayed at 4 met3 spacing violations from its third iteration on. The
+router's report put them between VSS and the pins data[7] and dcmp on the right edge. At 35 %
+utilisation the die came out 70.8 um wide, and the third met4 power stripe (pitch 27.14 um) fell
+on the core's right edge at x = 69.2 um. Its via stacks down to the met1 rails carry met3 pads out
+to x = 70.02 um, while a pin on that edge starts at 70.03 um, and two of the pins sat on rail rows.
+
+Fix: scripts/flow.tcl sets CORE_MARGIN to 3 um, so a stripe at the core's edge stays more than a
+micron from any pin whatever the die size.
