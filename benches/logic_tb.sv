@@ -232,6 +232,11 @@ module logic_tb;
         check_clear("at a rising edge");
     end
 
+    // No clock edge behind the and2 in power-down
+    always @(posedge control.enable_clock or posedge control.gated_clock)
+        if (en !== 1'b1)
+            report($sformatf("clock edge in sar_ctrl with en %b", en));
+
     // Reset values
     // In the cycles between a release and the sampling instant every line keeps its reset value,
     // except ns_clr, which may fall once the synchronised reset has released.
