@@ -162,3 +162,43 @@ Fix: the Makefile runs signoff with MALLOC_PERTURB_ set, which makes glibc fill 
 with one fixed byte. The leftover state is then never a valid logic value, so every first change
 is passed on. The failing environment converts every code right with it. This is a fault of the
 tool, not of the circuit, and a `signoff sim` typed by hand needs the same variable (README).
+
+## Top above the supply at the start of tracking
+
+The adc bench printed top_max_v = 2.38 V at fast (vdd 1.98 V) and 1.94 V at slow (vdd 1.62 V),
+which puts the top reset PMOS's drain junction 0.4 V in forward bias and 2.4 V across its oxide.
+The codes did not move. With the top switches and the bottom TGs closing on one edge, the plates
+swung to the input with a time constant near 3 ns, while the top reset needs 16 ns at slow, so
+top followed a 1.14 V plate step by about 0.92 of it. At fast the peak came 1 ns after power-up,
+where the deck's operating point leaves top at 1.54 V and the plates near 0.1 V, and every switch
+closes at once when the logic's reset state reaches the core.
+
+The logic now closes the bottom TGs half a cycle after the top switches, and the sampler slows
+their turn-on (cells/sampler.spice). A gate driver with a long device in each turn-on path and a
+140 fF gate capacitor ramps the TG gates over about 30 ns, and series poly on b9, b8 and b7 (28 of
+the 31 units on top) limits how fast those plates can follow. The turn-off keeps full-strength
+devices, 1.6 ns at fast to mid-rail.
+
+Two versions of the driver failed first:
+
+- With the long device next to the supply, its inverted channel (about 70 fF at L 20) sat at vdd
+  and was dumped onto the TG gates when the short switch closed. The gates jumped to 1.1 V within
+  a nanosecond and the plates moved in 2 ns, as before. The long device now sits next to the gate
+  node, where its channel is discharged with it.
+- An NMOS of L 20 (the longest bin of the kit's model) stopped the transient at slow with
+  "timestep too small" 22 ns into the run. L 10 and a gate capacitor do the same job.
+
+Series poly of twice the present length held top at 1.58 V at slow, but the plates were still
+settling 191 ns after power-up, when the adc bench releases reset and with it the C_NS clear.
+Top moved by a few mV after that, and the preamplifier coupled the differential move through the
+ns pair's gate-drain overlap (the load gain of 8 multiplies it) into C_NS, 0.27 mV against
+0.004 mV before. The bit-1 decision of 998.10, 0.1 LSB from its threshold, flipped, and the first
+code read 997 at slow (1.10 LSB, inside the 2 LSB row). Half that length converts 998 again.
+
+At fast with 1.62 V the first code still reads 997 (1.10 LSB against 0.70 before). There the
+whole conversion runs 0.22 mV higher at the top node from the first trial on, while top was
+within 0.02 mV of the old run when it opened. The difference comes in the 60 ns between the
+bottom TGs opening and the drivers closing, when the plates float and top moves by 10 mV (18 mV
+before), and at 125 C and 1.62 V the off top switches leak (see the note on top-node leakage
+above). That case is left as it is, since it is 0.1 LSB on a level chosen to sit 0.1 LSB from a
+threshold, and the row holds it to 2 LSB.
