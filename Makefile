@@ -83,7 +83,7 @@ overrange: rtl model layout
 unit:
 	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl \
 		tests/test_deck.tcl tests/test_model_run.tcl tests/flow_reports_test.tcl tests/test_logic.tcl \
-		tests/test_spectrum.tcl
+		tests/test_spectrum.tcl tests/test_standby_power.tcl
 
 # Sign-off of every configuration, then the open items
 signoff: rtl model layout

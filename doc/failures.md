@@ -202,3 +202,14 @@ bottom TGs opening and the drivers closing, when the plates float and top moves 
 before), and at 125 C and 1.62 V the off top switches leak (see the note on top-node leakage
 above). That case is left as it is, since it is 0.1 LSB on a level chosen to sit 0.1 LSB from a
 threshold, and the row holds it to 2 LSB.
+
+## Standby power of the clocked logic
+
+The standby bench draws 7.19 uW at typical with en low, against the 1 uW row. The analog core
+takes 0.012 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's load drop is
+1.2 mV, so its tail is off. The other 7.17 uW is sar_ctrl on the kit's cells. en only holds its
+flops in reset, and every one of them still sees the 8 MHz clock through the tree.
+
+Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
+described under Power-down in the design, so that no flop behind the gate is clocked while en is
+low. The row stays in `signoff/pending` until a standby run shows it met.
