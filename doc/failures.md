@@ -179,6 +179,22 @@ their turn-on (cells/sampler.spice). A gate driver with a long device in each tu
 the 31 units on top) limits how fast those plates can follow. The turn-off keeps full-strength
 devices, 1.6 ns at fast to mid-rail.
 
+| Figure (adc bench) | typical | slow | fast | fast, 1.62 V |
+|---|---|---|---|---|
+| top_max_v before | | 1.94 V | 2.38 V | 1.94 V |
+| top_max_v after | 1.553 V | 1.622 V | 1.555 V | 1.493 V |
+| top_min_v after | 0.016 V | -0.041 V | 0.081 V | 0.203 V |
+| plate range after | -0.48 to 1.78 V | -0.52 to 1.73 V | -0.44 to 1.77 V | -0.35 to 1.83 V |
+| worst code error after | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.10 LSB |
+
+The figures after the change come from `signoff sim signoff/noosar.toml adc --corner CORNER -j 1`
+at each corner. The slow figure before is the design review's, and the fast ones are from the same
+command on the revision before. The plates still dip below vss while a small plate's driver
+recovers from a large plate's step. That is a driven node and is not held to the top's range.
+In a 10 to 90 % sense the largest plates now take 34 to 37 ns to rise at slow and fast, and the
+falling ones 11 to 19 ns (from a raw file of the adc deck cut to 2.7 us), short of the 60 ns that
+was planned. Top stays well inside its range all the same, 0.42 V above vref at worst (slow).
+
 Two versions of the driver failed first:
 
 - With the long device next to the supply, its inverted channel (about 70 fF at L 20) sat at vdd
