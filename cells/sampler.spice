@@ -75,9 +75,11 @@ xonbsw onb_src smp_bot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * L 10 for the stronger NMOS gives about the same ramp, 50 % near 30 ns at slow and fast
 xonblim bot_on_b vdd onb_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* turn-off at full strength, under 2 ns against the drivers' 62.5 ns
-xoffn bot_on smp_bot_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffp bot_on_b smp_bot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* turn-off at full strength, a few ns against the drivers' 62.5 ns
+* L 0.35 because both sit off across the full supply in power-down, where L 0.15 leaked 0.35 uA
+* at fast and L 0.35 leaks 0.2 nA.
+xoffn bot_on smp_bot_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffp bot_on_b smp_bot vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate capacitors of about 140 fF, which set the ramps with the long devices and swamp the TGs'
 * own coupling from the plates

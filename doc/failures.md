@@ -226,6 +226,12 @@ takes 0.012 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's 
 1.2 mV, so its tail is off. The other 7.17 uW is sar_ctrl on the kit's cells. en only holds its
 flops in reset, and every one of them still sees the 8 MHz clock through the tree.
 
+At fast the first standby run drew 2.23 uW in the analog core alone. An operating point of the
+sampler in its power-down state gave 347 nA from vdd at ff, 125 C, against 0.16 nA for the sampler
+before the TG gate drivers were added. The two turn-off devices of those drivers (`xoffn`,
+`xoffp`, L 0.15) sit off across the whole supply while the TGs track, and short standard devices
+leak that much at 125 C. At L 0.35 with twice the width the same operating point gives 0.28 nA.
+
 Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
 described under Power-down in the design, so that no flop behind the gate is clocked while en is
 low. The row stays in `signoff/pending` until a standby run shows it met.
