@@ -182,8 +182,8 @@ devices, 1.6 ns at fast to mid-rail.
 | Figure (adc bench) | typical | slow | fast | fast, 1.62 V |
 |---|---|---|---|---|
 | top_max_v before | | 1.94 V | 2.38 V | 1.94 V |
-| top_max_v after | 1.553 V | 1.622 V | 1.555 V | 1.493 V |
-| top_min_v after | 0.016 V | -0.041 V | 0.081 V | 0.203 V |
+| top_max_v after | 1.551 V | 1.622 V | 1.553 V | 1.492 V |
+| top_min_v after | 0.018 V | -0.041 V | 0.082 V | 0.202 V |
 | plate range after | -0.48 to 1.78 V | -0.52 to 1.73 V | -0.44 to 1.77 V | -0.35 to 1.83 V |
 | worst code error after | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.10 LSB |
 
@@ -222,7 +222,7 @@ threshold, and the row holds it to 2 LSB.
 ## Standby power of the clocked logic
 
 The standby bench draws 7.19 uW at typical with en low, against the 1 uW row. The analog core
-takes 0.012 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's load drop is
+takes 0.011 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's load drop is
 1.2 mV, so its tail is off. The other 7.17 uW is sar_ctrl on the kit's cells. en only holds its
 flops in reset, and every one of them still sees the 8 MHz clock through the tree.
 
@@ -230,7 +230,10 @@ At fast the first standby run drew 2.23 uW in the analog core alone. An operatin
 sampler in its power-down state gave 347 nA from vdd at ff, 125 C, against 0.16 nA for the sampler
 before the TG gate drivers were added. The two turn-off devices of those drivers (`xoffn`,
 `xoffp`, L 0.15) sit off across the whole supply while the TGs track, and short standard devices
-leak that much at 125 C. At L 0.35 with twice the width the same operating point gives 0.28 nA.
+leak that much at 125 C. At L 0.35 with twice the width the same operating point gives 0.28 nA,
+and the standby bench at fast then gives 1.54 uW for the analog core and 16.37 uW for the logic
+(17.91 uW in all). Where the remaining 0.78 uA of the core's vdd goes at 125 C has not been
+broken down yet.
 
 Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
 described under Power-down in the design, so that no flop behind the gate is clocked while en is
