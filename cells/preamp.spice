@@ -8,8 +8,8 @@
 xrbias bias_top bias vss sky130_fd_pr__res_high_po w=0.35 l=430
 
 * power-down, en_b high: the resistor is cut at vdd and the bias node clamped to vss
-* The cut drops a few mV at 2.7 uA, against 1.1 V across the resistor, and leaks about a nA at fast
-* when off. L 0.5 keeps that leakage off the standby figure.
+* The cut drops a few mV at 2.7 uA, against 1.1 V across the resistor. With both off, the whole
+* preamp draws 2.4 nA at ff, 125 C (an operating point), so L 0.5 is long enough.
 xcut bias_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The clamp only has to empty the 2 pF of tail and diode gates when en falls, about 50 ns at
 * minimum width, and its leakage when off is a thousandth of the bias current.

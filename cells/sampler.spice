@@ -36,18 +36,9 @@ xtopln topl smp_top vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as
 xtoplp topl smp_top_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bottom plates
-x9 vin b9_switch smp_bot smp_bot_b vdd vss sampler_tg16
-x8 vin b8_switch smp_bot smp_bot_b vdd vss sampler_tg8
-x7 vin b7_switch smp_bot smp_bot_b vdd vss sampler_tgmin
-* Series poly on the three largest MSB plates (28 of the 31 units that load top directly), scaled
-* inversely with the capacitor. With the gate ramp it holds top within 0.45 V of vref at slow when a
-* plate swings by 1.2 V, and these plates are settled to 0.02 mV at slow when top opens. Twice this
-* length held top lower, but the plates were still settling 191 ns after power-up, when the adc
-* bench releases the C_NS clear, and the preamp coupled that into C_NS.
-* The smaller plates move top by 0.1 V at most.
-xr9 b9_switch b9 vss sky130_fd_pr__res_high_po w=0.35 l=8
-xr8 b8_switch b8 vss sky130_fd_pr__res_high_po w=0.35 l=16
-xr7 b7_switch b7 vss sky130_fd_pr__res_high_po w=0.35 l=32
+x9 vin b9 smp_bot smp_bot_b vdd vss sampler_tg16
+x8 vin b8 smp_bot smp_bot_b vdd vss sampler_tg8
+x7 vin b7 smp_bot smp_bot_b vdd vss sampler_tgmin
 x6 vin b6 smp_bot smp_bot_b vdd vss sampler_tgmin
 x5 vin b5 smp_bot smp_bot_b vdd vss sampler_tgmin
 x4 vin b4 smp_bot smp_bot_b vdd vss sampler_tg16
@@ -62,32 +53,8 @@ xt vin bt smp_bot smp_bot_b vdd vss sampler_tgmin
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
 + smp_top smp_top_b smp_bot smp_bot_b vdd vss
-
-* bottom TG gate drivers, slow to turn on and fast to turn off
-* Each turn-on path goes through a long device whose gate is tied on, so the TG gates ramp over
-* tens of ns and the plates move slowly enough for the 16 ns top reset to hold top near vref.
-* The long device sits next to the gate node. On the supply side its channel charge would be
-* dumped onto the gates at once when the switch closed.
-xonsw on_src smp_bot_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1.5 puts the 50 % point near 20 ns at slow and 12 ns at fast
-xonlim bot_on vss on_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xonbsw onb_src smp_bot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 10 for the stronger NMOS gives about the same ramp, 50 % near 30 ns at slow and fast
-xonblim bot_on_b vdd onb_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* turn-off at full strength, a few ns against the drivers' 62.5 ns
-* L 0.35 because both sit off across the full supply in power-down, where L 0.15 leaked 0.35 uA
-* at fast and L 0.35 leaks 0.2 nA.
-xoffn bot_on smp_bot_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffp bot_on_b smp_bot vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* gate capacitors of about 140 fF, which set the ramps with the long devices and swamp the TGs'
-* own coupling from the plates
-xoncap vss bot_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xonbcap vss bot_on_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 xp vinp vref vcm top_p topl_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
-+ smp_top smp_top_b bot_on bot_on_b vdd vss sampler_side
++ smp_top smp_top_b smp_bot smp_bot_b vdd vss sampler_side
 xn vinn vref vcm top_n topl_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
-+ smp_top smp_top_b bot_on bot_on_b vdd vss sampler_side
++ smp_top smp_top_b smp_bot smp_bot_b vdd vss sampler_side
 .ends sampler

@@ -165,59 +165,58 @@ tool, not of the circuit, and a `signoff sim` typed by hand needs the same varia
 
 ## Top above the supply at the start of tracking
 
-The adc bench printed top_max_v = 2.38 V at fast (vdd 1.98 V) and 1.94 V at slow (vdd 1.62 V),
+The adc bench prints top_max_v = 2.38 V at fast (vdd 1.98 V) and 1.94 V at slow (vdd 1.62 V),
 which puts the top reset PMOS's drain junction 0.4 V in forward bias and 2.4 V across its oxide.
-The codes did not move. With the top switches and the bottom TGs closing on one edge, the plates
-swung to the input with a time constant near 3 ns, while the top reset needs 16 ns at slow, so
-top followed a 1.14 V plate step by about 0.92 of it. At fast the peak came 1 ns after power-up,
-where the deck's operating point leaves top at 1.54 V and the plates near 0.1 V, and every switch
-closes at once when the logic's reset state reaches the core.
+The codes do not move. The plates swing to the input with a time constant near 3 ns when the
+bottom TGs close, while the top reset needs 16 ns at slow, so top follows a 1.14 V plate step by
+about 0.92 of it. At fast the peak comes 1 ns after power-up, where the deck's operating point
+leaves top at 1.54 V and the plates near 0.1 V, and every switch closes at once when the logic's
+reset state reaches the core.
 
-The logic now closes the bottom TGs half a cycle after the top switches, and the sampler slows
-their turn-on (cells/sampler.spice). A gate driver with a long device in each turn-on path and a
-140 fF gate capacitor ramps the TG gates over about 30 ns, and series poly on b9, b8 and b7 (28 of
-the 31 units on top) limits how fast those plates can follow. The turn-off keeps full-strength
-devices, 1.6 ns at fast to mid-rail.
+A slow turn-on was tried in the sampler and is not in the tree, because it moved plain-SAR codes
+at slow. A gate driver with a long device in each turn-on path (PMOS W 0.42 L 1.5, NMOS W 0.42
+L 10) and a 140 fF MOS capacitor on each TG gate ramped the gates with a 50 % point near 20 and
+30 ns, and series poly on b9, b8 and b7 (8, 16 and 32 um of res_high_po) slowed those plates.
+The turn-off stayed under 2 ns. The adc bench gave these figures:
 
 | Figure (adc bench) | typical | slow | fast | fast, 1.62 V |
 |---|---|---|---|---|
-| top_max_v before | | 1.94 V | 2.38 V | 1.94 V |
-| top_max_v after | 1.551 V | 1.622 V | 1.553 V | 1.492 V |
-| top_min_v after | 0.018 V | -0.041 V | 0.082 V | 0.202 V |
-| plate range after | -0.48 to 1.78 V | -0.52 to 1.73 V | -0.44 to 1.77 V | -0.35 to 1.83 V |
-| worst code error after | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.10 LSB |
+| top_max_v, fast TGs | | 1.94 V | 2.38 V | 1.94 V |
+| top_max_v, slow turn-on | 1.551 V | 1.622 V | 1.553 V | 1.492 V |
+| top_min_v, slow turn-on | 0.018 V | -0.041 V | 0.082 V | 0.202 V |
+| plate range, slow turn-on | -0.48 to 1.78 V | -0.52 to 1.74 V | -0.44 to 1.77 V | -0.35 to 1.83 V |
+| worst code error, slow turn-on | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.10 LSB |
 
-The figures after the change come from `signoff sim signoff/noosar.toml adc --corner CORNER -j 1`
-at each corner. The slow figure before is the design review's, and the fast ones are from the same
-command on the revision before. The plates still dip below vss while a small plate's driver
-recovers from a large plate's step. That is a driven node and is not held to the top's range.
-In a 10 to 90 % sense the largest plates now take 34 to 37 ns to rise at slow and fast, and the
-falling ones 11 to 19 ns (from a raw file of the adc deck cut to 2.7 us), short of the 60 ns that
-was planned. Top stays well inside its range all the same, 0.42 V above vref at worst (slow).
+Those come from `signoff sim signoff/noosar.toml adc --corner CORNER -j 1` on commit 2b30275,
+the slow figure with fast TGs from the design review and the fast ones from the same command on
+the revision before. share_gain stayed within 0.472 to 0.499 and timing_faults at 0. In a 10 to
+90 % sense the largest plates took 34 to 37 ns to rise and 11 to 19 ns to fall at slow and fast
+(a raw file of the adc deck cut to 2.7 us), short of the 60 ns that was planned.
 
-Two versions of the driver failed first:
+With that sampler the plainsar bench missed two of its eight codes at slow on a copy of the deck
+with a raw file: 767.9 gave 768 and 383.9 gave 384. Without the series poly it missed two
+others (767.9 gave 768 and 511.9 gave 512). The sampler of the tree converts all eight right in
+the same copy, and the slow turn-on converted all eight right at fast. So the gate driver itself
+shifts some conversions by about 0.1 LSB at slow, where every plainsar level sits 0.1 LSB from its
+threshold. The cause has not been found.
+
+Four more things were learned on the way:
 
 - With the long device next to the supply, its inverted channel (about 70 fF at L 20) sat at vdd
   and was dumped onto the TG gates when the short switch closed. The gates jumped to 1.1 V within
-  a nanosecond and the plates moved in 2 ns, as before. The long device now sits next to the gate
-  node, where its channel is discharged with it.
+  a nanosecond and the plates moved in 2 ns, as before. The long device must sit next to the
+  gate node.
 - An NMOS of L 20 (the longest bin of the kit's model) stopped the transient at slow with
-  "timestep too small" 22 ns into the run. L 10 and a gate capacitor do the same job.
+  "timestep too small" 22 ns into the run. L 10 did not.
+- Series poly of 16, 32 and 64 um held top at 1.58 V at slow, but the plates were still settling
+  191 ns after power-up, when the adc bench releases reset and with it the C_NS clear. The
+  preamplifier coupled the top's differential move through the ns pair's gate-drain overlap into
+  C_NS (0.27 mV against 0.004 mV), and 998.10 converted to 997 at slow.
+- The driver's turn-off devices at L 0.15 leaked 0.35 uA from vdd at fast in power-down, where
+  they sit off across the whole supply. At L 0.35 they leaked 0.28 nA.
 
-Series poly of twice the present length held top at 1.58 V at slow, but the plates were still
-settling 191 ns after power-up, when the adc bench releases reset and with it the C_NS clear.
-Top moved by a few mV after that, and the preamplifier coupled the differential move through the
-ns pair's gate-drain overlap (the load gain of 8 multiplies it) into C_NS, 0.27 mV against
-0.004 mV before. The bit-1 decision of 998.10, 0.1 LSB from its threshold, flipped, and the first
-code read 997 at slow (1.10 LSB, inside the 2 LSB row). Half that length converts 998 again.
-
-At fast with 1.62 V the first code still reads 997 (1.10 LSB against 0.70 before). There the
-whole conversion runs 0.22 mV higher at the top node from the first trial on, while top was
-within 0.02 mV of the old run when it opened. The difference comes in the 60 ns between the
-bottom TGs opening and the drivers closing, when the plates float and top moves by 10 mV (18 mV
-before), and at 125 C and 1.62 V the off top switches leak (see the note on top-node leakage
-above). That case is left as it is, since it is 0.1 LSB on a level chosen to sit 0.1 LSB from a
-threshold, and the row holds it to 2 LSB.
+Open: a turn-on that moves no plain-SAR code at slow. The row that would hold top within 0.3 V of
+the rails is not in signoff/noosar.toml yet.
 
 ## Standby power of the clocked logic
 
@@ -225,15 +224,6 @@ The standby bench draws 7.19 uW at typical with en low, against the 1 uW row. Th
 takes 0.011 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's load drop is
 1.2 mV, so its tail is off. The other 7.17 uW is sar_ctrl on the kit's cells. en only holds its
 flops in reset, and every one of them still sees the 8 MHz clock through the tree.
-
-At fast the first standby run drew 2.23 uW in the analog core alone. An operating point of the
-sampler in its power-down state gave 347 nA from vdd at ff, 125 C, against 0.16 nA for the sampler
-before the TG gate drivers were added. The two turn-off devices of those drivers (`xoffn`,
-`xoffp`, L 0.15) sit off across the whole supply while the TGs track, and short standard devices
-leak that much at 125 C. At L 0.35 with twice the width the same operating point gives 0.28 nA,
-and the standby bench at fast then gives 1.54 uW for the analog core and 16.37 uW for the logic
-(17.91 uW in all). Where the remaining 0.78 uA of the core's vdd goes at 125 C has not been
-broken down yet.
 
 Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
 described under Power-down in the design, so that no flop behind the gate is clocked while en is
