@@ -223,7 +223,10 @@ the rails is not in signoff/noosar.toml yet.
 The standby bench draws 7.19 uW at typical with en low, against the 1 uW row. The analog core
 takes 0.011 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's load drop is
 1.2 mV, so its tail is off. The other 7.17 uW is sar_ctrl on the kit's cells. en only holds its
-flops in reset, and every one of them still sees the 8 MHz clock through the tree.
+flops in reset, and every one of them still sees the 8 MHz clock through the tree. At fast the
+bench gives 17.91 uW, 16.37 uW of it in the logic and 1.54 uW in the core's vdd. Where that
+0.78 uA goes at 125 C has not been broken down. The sampler and the preamp in their power-down
+state take 0.2 nA and 2.4 nA of it (operating points at ff, 125 C).
 
 Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
 described under Power-down in the design, so that no flop behind the gate is clocked while en is
