@@ -185,3 +185,72 @@ to x = 70.02 um, while a pin on that edge starts at 70.03 um, and two of the pin
 
 Fix: scripts/flow.tcl sets CORE_MARGIN to 3 um, so a stripe at the core's edge stays more than a
 micron from any pin whatever the die size.
+
+## Top above the supply at the start of tracking
+
+The adc bench prints top_max_v = 2.38 V at fast (vdd 1.98 V) and 1.94 V at slow (vdd 1.62 V),
+which puts the top reset PMOS's drain junction 0.4 V in forward bias and 2.4 V across its oxide.
+The codes do not move. The plates swing to the input with a time constant near 3 ns when the
+bottom TGs close, while the top reset needs 16 ns at slow, so top follows a 1.14 V plate step by
+about 0.92 of it. At fast the peak comes 1 ns after power-up, where the deck's operating point
+leaves top at 1.54 V and the plates near 0.1 V, and every switch closes at once when the logic's
+reset state reaches the core.
+
+A slow turn-on was tried in the sampler and is not in the tree, because it moved plain-SAR codes
+at slow. A gate driver with a long device in each turn-on path (PMOS W 0.42 L 1.5, NMOS W 0.42
+L 10) and a 140 fF MOS capacitor on each TG gate ramped the gates with a 50 % point near 20 and
+30 ns, and series poly on b9, b8 and b7 (8, 16 and 32 um of res_high_po) slowed those plates.
+The turn-off stayed under 2 ns. The adc bench gave these figures:
+
+| Figure (adc bench) | typical | slow | fast | fast, 1.62 V |
+|---|---|---|---|---|
+| top_max_v, fast TGs | | 1.94 V | 2.38 V | 1.94 V |
+| top_max_v, slow turn-on | 1.551 V | 1.622 V | 1.553 V | 1.492 V |
+| top_min_v, slow turn-on | 0.018 V | -0.041 V | 0.082 V | 0.202 V |
+| plate range, slow turn-on | -0.48 to 1.78 V | -0.52 to 1.74 V | -0.44 to 1.77 V | -0.35 to 1.83 V |
+| worst code error, slow turn-on | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.10 LSB |
+
+Those come from `signoff sim signoff/noosar.toml adc --corner CORNER -j 1` on commit 2b30275,
+the slow figure with fast TGs from the design review and the fast ones from the same command on
+the revision before. share_gain stayed within 0.472 to 0.499 and timing_faults at 0. In a 10 to
+90 % sense the largest plates took 34 to 37 ns to rise and 11 to 19 ns to fall at slow and fast
+(a raw file of the adc deck cut to 2.7 us), short of the 60 ns that was planned.
+
+With that sampler the plainsar bench missed two of its eight codes at slow on a copy of the deck
+with a raw file: 767.9 gave 768 and 383.9 gave 384. Without the series poly it missed two
+others (767.9 gave 768 and 511.9 gave 512). The sampler of the tree converts all eight right in
+the same copy, and the slow turn-on converted all eight right at fast. So the gate driver itself
+shifts some conversions by about 0.1 LSB at slow, where every plainsar level sits 0.1 LSB from its
+threshold. The cause has not been found.
+
+Four more things were learned on the way:
+
+- With the long device next to the supply, its inverted channel (about 70 fF at L 20) sat at vdd
+  and was dumped onto the TG gates when the short switch closed. The gates jumped to 1.1 V within
+  a nanosecond and the plates moved in 2 ns, as before. The long device must sit next to the
+  gate node.
+- An NMOS of L 20 (the longest bin of the kit's model) stopped the transient at slow with
+  "timestep too small" 22 ns into the run. L 10 did not.
+- Series poly of 16, 32 and 64 um held top at 1.58 V at slow, but the plates were still settling
+  191 ns after power-up, when the adc bench releases reset and with it the C_NS clear. The
+  preamplifier coupled the top's differential move through the ns pair's gate-drain overlap into
+  C_NS (0.27 mV against 0.004 mV), and 998.10 converted to 997 at slow.
+- The driver's turn-off devices at L 0.15 leaked 0.35 uA from vdd at fast in power-down, where
+  they sit off across the whole supply. At L 0.35 they leaked 0.28 nA.
+
+Open: a turn-on that moves no plain-SAR code at slow. The row that would hold top within 0.3 V of
+the rails is not in signoff/noosar.toml yet.
+
+## Standby power of the clocked logic
+
+The standby bench draws 7.19 uW at typical with en low, against the 1 uW row. The analog core
+takes 0.011 uW of it (vdd 0.010, vref 0.001 and vcm 0.001 uW), and the preamp's load drop is
+1.2 mV, so its tail is off. The other 7.17 uW is sar_ctrl on the kit's cells. en only holds its
+flops in reset, and every one of them still sees the 8 MHz clock through the tree. At fast the
+bench gives 17.91 uW, 16.37 uW of it in the logic and 1.54 uW in the core's vdd. Where that
+0.78 uA goes at 125 C has not been broken down. The sampler and the preamp in their power-down
+state take 0.2 nA and 2.4 nA of it (operating points at ff, 125 C).
+
+Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
+described under Power-down in the design, so that no flop behind the gate is clocked while en is
+low. The row stays in `signoff/pending` until a standby run shows it met.
