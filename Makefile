@@ -59,8 +59,10 @@ doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # Eight levels at typical, codes and their errors
-sim: rtl
-	signoff sim signoff/noosar.toml adc --corner typical
+# The supply is pinned at its typical 1.8 V, so the row held at 1.62 V adds no second run.
+sim: rtl model layout
+	signoff sim signoff/noosar.toml adc --corner typical --at vdd=1.8 -j 1 --out build/sim
+	@tclsh scripts/sim_table.tcl build/sim/spec/adc/typical_vdd_1.8/command.log
 
 # Records for the datasheet, outside CI (doc/corners.md)
 RECORDS := records/noosar_records.toml
@@ -83,7 +85,7 @@ overrange: rtl model layout
 unit:
 	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl \
 		tests/test_deck.tcl tests/test_model_run.tcl tests/flow_reports_test.tcl tests/test_logic.tcl \
-		tests/test_spectrum.tcl
+		tests/test_spectrum.tcl tests/test_sim_table.tcl
 
 # Sign-off of every configuration, then the open items
 signoff: rtl model layout
