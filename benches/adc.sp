@@ -9,20 +9,48 @@ vnsen nsensrc 0 {vdd}
 
 .control
 set num_threads=1
-save data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
+save vdd smp_top share data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 + xcore.share_i xcore.smp_top_i xcore.drv_en_i xcore.drv_en_b xcore.smp_bot_i xcore.smp_bot_b xcore.topl_p xcore.topl_n xcore.top_p xcore.top_n xcore.ns_p xcore.ns_n
 + xcore.bp9 xcore.bp8 xcore.bp7 xcore.bp6 xcore.bp5 xcore.bp4 xcore.bp3 xcore.bp2 xcore.bp1 xcore.bp0 xcore.bpt
 + xcore.bn9 xcore.bn8 xcore.bn7 xcore.bn6 xcore.bn5 xcore.bn4 xcore.bn3 xcore.bn2 xcore.bn1 xcore.bn0 xcore.bnt
-tran 1n 16.3u
+tran 1n 16.7u
 
-let vhalf = 0.5 * vecmax(v(valid))
+let vdd_v = mean(v(vdd))
+let vhalf = 0.5 * vdd_v
+let period = 125e-9
 let faults = 0
 
-* codes, read 100 ns after each update
-let conversion = 0
-while conversion < 8
-  let number = conversion + 1
-  let tread = 250e-9 + conversion * 2e-6 + 1.975e-6
+* first sampling instant
+* smp_top is high through reset, so conversion 1 has no rising edge of its own. Its start is
+* taken three cycles before smp_top first falls, and every later start at a rising edge after that.
+let sampled = -1
+meas tran sampled when v(smp_top)=$&vhalf fall=1
+let start = sampled - 3 * period
+
+* each conversion's start, valid pulse and code
+* A code is read half a cycle into its valid pulse. A missing edge fails its measure, which
+* voids the run.
+let conversion = 1
+let previous = 0
+while conversion < 9
+  if conversion gt 1
+    let edge = conversion - 1
+    let start = -1
+    meas tran start when v(smp_top)=$&vhalf rise=$&edge td=$&sampled
+  end
+  let when = -1
+  meas tran when when v(valid)=$&vhalf rise=$&conversion
+  if abs(when - start - 15 * period) gt 2e-9
+    echo "timing fault: valid pulse $&conversion is not in cycle 15 of conversion $&conversion"
+    let faults = faults + 1
+  end
+  if (conversion gt 1) & (abs(when - previous - 16 * period) gt 2e-9)
+    echo "timing fault: valid pulse $&conversion is not 16 cycles after the one before"
+    let faults = faults + 1
+  end
+  let previous = when
+
+  let tread = when + period / 2
   let code = 0
   let weight = 512
   foreach bit data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
@@ -30,31 +58,12 @@ while conversion < 8
     meas tran level find v($bit) at=$&tread
     if level < 0
       echo "Error: no value of $bit at $&tread"
-      let faults = faults + 1
     end
     let code = code + weight * (level gt vhalf)
     let weight = weight / 2
   end
-  echo "code$&number = $&code"
+  echo "code$&conversion = $&code"
   let conversion = conversion + 1
-end
-
-* one valid every 16 cycles, one for each conversion
-let edge = 1
-let previous = 0
-while edge < 9
-  let when = -1
-  meas tran when when v(valid)=$&vhalf rise=$&edge
-  if when lt 0
-    echo "timing fault: valid pulse $&edge missing"
-    let faults = faults + 1
-  end
-  if (edge gt 1) & (abs(when - previous - 2e-6) gt 2e-9)
-    echo "timing fault: valid pulse $&edge is not 16 cycles after the one before"
-    let faults = faults + 1
-  end
-  let previous = when
-  let edge = edge + 1
 end
 
 * Timing faults are counted rather than echoed as errors, which would void the run.
@@ -170,6 +179,16 @@ foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn
 end
 echo "top_min_v = $&top_min_v"
 echo "top_max_v = $&top_max_v"
+
+* how far top leaves the rails, zero while it stays between them
+let top_beyond_rails_v = 0
+if top_max_v - vdd_v gt top_beyond_rails_v
+  let top_beyond_rails_v = top_max_v - vdd_v
+end
+if 0 - top_min_v gt top_beyond_rails_v
+  let top_beyond_rails_v = 0 - top_min_v
+end
+echo "top_beyond_rails_v = $&top_beyond_rails_v"
 echo "plate_min_v = $&plate_min_v"
 echo "plate_max_v = $&plate_max_v"
 echo "plate_move_v = $&plate_move"

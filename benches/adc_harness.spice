@@ -17,7 +17,7 @@ rcm vcmsrc vcm 50
 vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 rclk clksrc clk 50
 
-* reset released in the low phase, so conversion 1 starts at 250 ns
+* reset released in the low phase of the clock
 vrst rstsrc 0 pwl(0 0 190n 0 191n {vdd})
 rrst rstsrc rst_n 50
 vensrc ensrc 0 {vdd}
