@@ -20,20 +20,38 @@ vnsen nsensrc 0 0
 
 .control
 set num_threads=1
-save data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
-tran 1n 16.3u
+save vdd smp_top data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
+tran 1n 16.7u
 
-let vhalf = 0.5 * vecmax(v(valid))
+let vhalf = 0.5 * mean(v(vdd))
+let period = 125e-9
 let misses = 0
 
-* codes, read 100 ns after each update
-* An unread bit or valid pulse adds 1000 to the count, so the figure fails even if the failed
-* measure is let through. Our own messages avoid the word Error, which voids the run.
+* first sampling instant
+* smp_top is high through reset, so conversion 1 starts three cycles before smp_top first falls,
+* and every later conversion at a rising edge after that.
+let sampled = -1
+meas tran sampled when v(smp_top)=$&vhalf fall=1
+let start = sampled - 3 * period
+
+* codes, read half a cycle into each valid pulse
+* An unread bit or a misplaced valid pulse adds 1000 to the count, so the figure fails even if
+* the failed measure is let through. Our own messages avoid the word Error, which voids the run.
 let conversion = 0
 while conversion < 8
   let number = conversion + 1
-  let start = 250e-9 + conversion * 2e-6
-  let tread = start + 1.975e-6
+  if conversion gt 0
+    let start = -1
+    meas tran start when v(smp_top)=$&vhalf rise=$&conversion td=$&sampled
+  end
+  let when = -1
+  meas tran when when v(valid)=$&vhalf rise=$&number
+  if (when lt 0) | (abs(when - start - 15 * period) gt 2e-9)
+    echo "Unread: valid pulse $&number missing or out of place"
+    let misses = misses + 1000
+  end
+
+  let tread = when + period / 2
   let code = 0
   let weight = 512
   foreach bit data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
@@ -47,13 +65,6 @@ while conversion < 8
     let weight = weight / 2
   end
   echo "code$&number = $&code"
-
-  let when = -1
-  meas tran when when v(valid)=$&vhalf rise=$&number
-  if (when lt start + 1.875e-6) | (when gt start + 1.88e-6)
-    echo "Unread: valid pulse $&number missing or out of place"
-    let misses = misses + 1000
-  end
 
   let expected = -1
   let expected = floor(input$&number)
