@@ -118,6 +118,14 @@ at the major carries to 0.1 LSB. The codes_hot_low_supply row converts the eight
 1.62 V, 125 C, a crossing of the ranges where the top-node switches once leaked two codes away
 (doc/failures.md).
 
+The whole-circuit benches (adc, shaping, plainsar and power) find each conversion from the logic's
+smp_top and read each code half a cycle into its valid pulse, so they stay right wherever reset
+puts the first conversion. smp_top is high through reset, so the first conversion starts three
+cycles before smp_top first falls, and every later one at a rising edge of smp_top. The input
+levels step 1.65 us apart, between the sampling windows of a first conversion anywhere from 250
+to 625 ns. The top_range row holds top_p and top_n within 0.3 V of the rails over the adc run, and
+the adc bench prints the plates' range beside it.
+
 The model bench simulates the blocks at its corner (coefficients, droop, offset without mismatch,
 the array's node capacitances and a .noise run of the preamp) and hands the figures to the
 real-number model (model/noosar_model.sv), which runs sar_ctrl itself and converts 8192 samples of
@@ -176,14 +184,14 @@ These commands build and check everything on a fresh machine:
 | `make rtl` | compiles sar_ctrl for d_cosim and writes its sky130_fd_sc_hd netlist |
 | `make model` | compiles the real-number model around sar_ctrl (build/model/model_run.vvp) |
 | `make layout` | draws the CDAC array in Magic into build/layout/cdac_array.gds |
-| `make sim` | converts the eight test levels at typical on transistors and prints each code and its error |
+| `make sim` | builds the logic, the model and the layout, converts the eight test levels at typical on transistors, and ends with a table of each level, its code and its error, and the worst error |
 | `make unit` | runs the project's own tests of its measurement scripts |
 | `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml and cdac_array.toml), and prints `signoff/pending` |
 | `make plots` | draws doc/cdac_array.png from the GDS with KLayout's Python module (`$PYTHON_EXE`), and doc/spectrum.png and doc/share.png with gnuplot from a model and adc run at typical |
-| `make mismatch`, `make crossings`, `make overrange` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
+| `make mismatch`, `make crossings`, `make overrange`, `make mimmatch` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
 
 `.ci/run` installs the Debian packages it uses, checks that the tools below are present, and calls
-`make test`. It prints its wall time.
+`make sim` and then `make test` on a clean tree. It prints its wall time.
 
 The tools are those of the machine image: ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys with
 read_slang, Magic, OpenROAD, tclsh 8.6 with tcllib (math::fourier for the spectra), make, the
@@ -194,9 +202,9 @@ because it fails as installed. LVS of the drawn array is made by signoff with Ma
 ### Run times
 
 Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
-whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner, and the adc
+whole-circuit adc deck (16.7 us, eight conversions) takes about 90 s at one corner, and the adc
 bench about 3 minutes with the block decks and model runs for the agreement figure. The shaping
-deck (24.3 us, twelve conversions) takes about 2.5 minutes, the model bench about 45 s at one
+deck (24.7 us, twelve conversions) takes about 2.5 minutes, the model bench about 45 s at one
 corner, and the flow bench about 1.5 minutes on two cores. In the whole `.ci/run` (515 s wall
 time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 325 s and
 the four planted faults 175 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
