@@ -147,6 +147,10 @@ let ntf_zero = b
 let residual_pole = abs(b - g * a)
 print a b g ntf_zero residual_pole
 
+* share kept by neither top nor C_NS (the middle node, less any charge the switches inject)
+let mid_share = 1 - a - b
+print mid_share
+
 * The decisions see top + g (V_NS + top_to_ns top), so the loop's own ns gain is g_loop.
 let g_loop = g / (1 + g * $coupling_value)
 let loop_pole = abs(b - g_loop * a)
