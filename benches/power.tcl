@@ -1,8 +1,8 @@
 # power bench: analog core supplies from a d_cosim run plus sar_ctrl alone on the kit's cells
 #
 # Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Three conversions of one level,
-# the supplies averaged over the last two, then the logic for one conversion with the third
-# conversion's decisions replayed.
+# the supplies averaged over the second and third, then the logic for one conversion with the
+# third conversion's decisions replayed.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts logic_power.tcl]
@@ -62,23 +62,37 @@ xlogic clk rst_n en ns_en dcmp smp_top smp_bot drv_en
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 share ns_clr cmp_en
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sar_ctrl_cosim
 
-.meas tran vdd_current avg i(vdd) from=2.25u to=6.25u
-.meas tran vref_current avg i(vrefsrc) from=2.25u to=6.25u
-.meas tran vcm_current avg i(vcmsrc) from=2.25u to=6.25u
-.meas tran vdd_level avg v(vdd) from=2.25u to=6.25u
-.meas tran vref_level avg v(vrefsrc) from=2.25u to=6.25u
-.meas tran vcm_level avg v(vcmsrc) from=2.25u to=6.25u
-.meas tran valid_level find v(valid) at=6.2u
 }]
-append deck [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {format ".meas tran data${bit}_level find v(data$bit) at=6.2u"}] \n]
-append deck "\n\n$core\n$cosim\n"
+append deck "\n$core\n$cosim\n"
 append deck {.control
 set num_threads=1
-save i(vdd) i(vrefsrc) i(vcmsrc) v(vdd) v(vrefsrc) v(vcmsrc) valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
-tran 1n 6.3u
-.endc
-.end
+save i(vdd) i(vrefsrc) i(vcmsrc) v(vdd) v(vrefsrc) v(vcmsrc) smp_top valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+tran 1n 6.8u
+
+* Conversions 2 and 3 run from the first to the third rising edge of smp_top after it first
+* falls. smp_top is high through reset, so conversion 1 has no rising edge of its own.
+let vhalf = 0.5 * mean(v(vdd))
+let sampled = -1
+meas tran sampled when v(smp_top)=$&vhalf fall=1
+let window_start = -1
+let window_end = -1
+meas tran window_start when v(smp_top)=$&vhalf rise=1 td=$&sampled
+meas tran window_end when v(smp_top)=$&vhalf rise=3 td=$&sampled
+meas tran vdd_current avg i(vdd) from=$&window_start to=$&window_end
+meas tran vref_current avg i(vrefsrc) from=$&window_start to=$&window_end
+meas tran vcm_current avg i(vcmsrc) from=$&window_start to=$&window_end
+meas tran vdd_level avg v(vdd) from=$&window_start to=$&window_end
+meas tran vref_level avg v(vrefsrc) from=$&window_start to=$&window_end
+meas tran vcm_level avg v(vcmsrc) from=$&window_start to=$&window_end
+
+* third conversion's code, half a cycle into its valid pulse
+let when = -1
+meas tran when when v(valid)=$&vhalf rise=3
+let tread = when + 62.5e-9
+meas tran valid_level find v(valid) at=$&tread
 }
+append deck [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {format "meas tran data${bit}_level find v(data$bit) at=\$&tread"}] \n]
+append deck "\n.endc\n.end\n"
 if {[catch {deck::run $folder power_analog $deck} log]} {
     fail $log
 }
