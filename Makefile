@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 # (doc/failures.md), so new heap memory is filled with a byte that is no valid logic value.
 export MALLOC_PERTURB_ := 165
 
-.PHONY: all rtl model layout plots sim test unit signoff clean mismatch crossings overrange
+.PHONY: all rtl model layout plots sim test unit signoff clean mismatch crossings overrange mimmatch
 
 all: rtl model layout
 
@@ -81,11 +81,14 @@ crossings: rtl model layout
 overrange: rtl model layout
 	signoff sim $(RECORDS) overrange_high overrange_low --corner typical -j 2 --out build/records/overrange
 
+mimmatch: rtl model layout
+	signoff sim $(RECORDS) model_mim --corner typical --samples 30 -j 2 --out build/records/mimmatch
+
 # Own tests of the project's measurement scripts
 unit:
 	tclsh scripts/run_tests.tcl tests/test_adc_post.tcl tests/logic_power_test.tcl \
 		tests/test_deck.tcl tests/test_model_run.tcl tests/flow_reports_test.tcl tests/test_logic.tcl \
-		tests/test_spectrum.tcl tests/test_sim_table.tcl
+		tests/test_spectrum.tcl tests/test_sim_table.tcl tests/test_model_params.tcl
 
 # Sign-off of every configuration, then the open items
 signoff: rtl model layout

@@ -17,6 +17,20 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 }
 set folder $env(SIGNOFF_DIR)
 
+# A record can scale the MIM mismatch of every block deck (--mim-matching, in %um)
+switch -- [llength $argv] {
+    0 {}
+    2 {
+        if {[lindex $argv 0] ne "--mim-matching"} {
+            fail "unknown option [lindex $argv 0]"
+        }
+        set model_params::mim_matching [lindex $argv 1]
+    }
+    default {
+        fail "usage: model.tcl ?--mim-matching PCT_UM?"
+    }
+}
+
 # Record: -1 dBFS on bin 17 of 8192 conversions at 500 kS/s (1037.6 Hz), 25 kHz band.
 # Bin 17 is prime to 8192, so every conversion lands on its own phase.
 set count 8192
@@ -36,6 +50,9 @@ foreach name {gamma a b g coupling leak offset noise ktc_sample ktc_share dac_of
         fail "no value for $name"
     }
     puts [format "%s = %.6g" $name [dict get $params $name]]
+}
+if {$model_params::mim_matching ne ""} {
+    puts "mim_matching_pct_um = $model_params::mim_matching"
 }
 
 # Levels in LSB, code 512 at zero input

@@ -5,11 +5,14 @@ source [file join [file dirname [file normalize [info script]]] deck.tcl]
 namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable boltzmann 1.380649e-23
+    # MIM matching constant in %um for a record, empty to keep the kit's own
+    variable mim_matching {}
 }
 
 # A bench deck on this corner's header and cells, without its title line
 proc model_params::deck {title header netlist bench {edits {}}} {
     variable root
+    variable mim_matching
     set kit [deck::kit]
     set body [deck::body [file join $root $bench] $root]
     foreach {pattern replacement} $edits {
@@ -17,7 +20,34 @@ proc model_params::deck {title header netlist bench {edits {}}} {
             error "$bench has no line matching '$pattern'"
         }
     }
-    return "$title\n.include \"$header\"\n.include \"$kit\"\n.include \"$netlist\"\n$body\n"
+    set models ".include \"$header\"\n"
+    if {$mim_matching ne ""} {
+        append models [mim_line $header $mim_matching]\n
+    }
+    return "$title\n$models.include \"$kit\"\n.include \"$netlist\"\n$body\n"
+}
+
+# The combined models scale each cap_mim_m3_1's area by a draw times sw_mm_cmim / sqrt(area),
+# so a later .param of sw_mm_cmim sets the matching constant. The header's MIM model is read
+# first, because a kit that names the constant otherwise would keep its own figure unnoticed.
+proc model_params::mim_line {header matching} {
+    if {![string is double -strict $matching] || $matching <= 0} {
+        error "MIM matching constant must be a positive number in %um, got '$matching'"
+    }
+    set found 0
+    foreach line [split [deck::read_file $header] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]*models_capacitors\.spice)"?} $line -> path]} {
+            set text [deck::read_file $path]
+            if {[regexp -nocase {\.subckt\s+sky130_fd_pr__cap_mim_m3_1\s[^\n]*\n(.*?)\.ends} $text -> body]
+                    && [string match -nocase "*sw_mm_cmim*" $body]} {
+                set found 1
+            }
+        }
+    }
+    if {!$found} {
+        error "the MIM model in $header does not take its mismatch from sw_mm_cmim"
+    }
+    return ".param sw_mm_cmim = [format %g [expr {$matching / 100.0}]]"
 }
 
 # Runs a deck in the folder and returns every 'name = number' that it printed
