@@ -9,7 +9,7 @@ vnsen nsensrc 0 {vdd}
 
 .control
 set num_threads=1
-save vdd smp_top share data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
+save vdd smp_top data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 + xcore.share_i xcore.smp_top_i xcore.drv_en_i xcore.drv_en_b xcore.smp_bot_i xcore.smp_bot_b xcore.topl_p xcore.topl_n xcore.top_p xcore.top_n xcore.ns_p xcore.ns_n
 + xcore.bp9 xcore.bp8 xcore.bp7 xcore.bp6 xcore.bp5 xcore.bp4 xcore.bp3 xcore.bp2 xcore.bp1 xcore.bp0 xcore.bpt
 + xcore.bn9 xcore.bn8 xcore.bn7 xcore.bn6 xcore.bn5 xcore.bn4 xcore.bn3 xcore.bn2 xcore.bn1 xcore.bn0 xcore.bnt

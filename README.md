@@ -83,11 +83,13 @@ are the runs that `signoff run` repeats in CI.
 | residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | extracted array |
 | whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | whole circuit, extracted array |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted array |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0.198 V | | 0.401 V | whole circuit, extracted array |
 | C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | extracted array |
 | resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
 | total power (power) | 150 uW | 47.8 uW | | | whole circuit, logic on the kit's transistor netlists |
 | in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.09 dB | 75.63 dB | 74.25 dB | model with the corner's block figures |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.30 dB | | | model with each sample's block figures |
 | SNR gain of shaping (model, stretch) | 4 dB | 5.06 dB | 5.26 dB | 5.33 dB | model with the corner's block figures |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
 | codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
@@ -132,7 +134,10 @@ real-number model (model/noosar_model.sv), which runs sar_ctrl itself and conver
 a -1 dBFS sine on bin 17 at 500 kS/s. Every bin from 1 to 409 (24.96 kHz) except the signal counts
 as noise and distortion. The bit weights come from the extracted array, so a bridge drawn as three
 units (the planted fault bridge_three_units) makes the LSB half weigh 1.47 times its ideal and
-takes the SNDR to 49.8 dB at typical. The comparator noise is the preamp's whole output noise over
+takes the SNDR to 49.8 dB at typical. Under mismatch each sample's array bench gives that
+sample's weights, and over 30 fixed-seed samples at typical the SNDR lies between 69.30 and
+75.08 dB (the sndr_mismatch row, plain SAR 67.27 to 70.20 dB). doc/corners.md records the same run
+with the larger MIM mismatch of the kit's older model set. The comparator noise is the preamp's whole output noise over
 its DC gain, an estimate, since ngspice has no periodic noise analysis. The adc bench runs the
 same model on its eight levels with the corner's block figures, without the comparator and kT/C
 noise that a transient does not have, and prints the worst difference from the transistors' codes.

@@ -3,7 +3,7 @@
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V,
 125 C). The specification's ranges also allow the crossings between them, and the records below
 were made at those crossings, under mismatch and beyond full scale. They are made by `make
-crossings`, `make mismatch` and `make overrange`, outside CI, with `signoff sim` on the
+crossings`, `make mismatch`, `make mimmatch` and `make overrange`, outside CI, with `signoff sim` on the
 extracted array and the schematics of the other blocks. Every figure here comes from those runs
 on the tree that holds the longer top-node switches (doc/failures.md, top-node leakage), unless a
 line says otherwise.
@@ -78,6 +78,40 @@ levels with one-code steps cannot tell a gain error of a few tenths of an LSB fr
 The model's agreement is not recorded under mismatch. The model bench's block decks draw their
 own mismatch, which is not the draw of the whole-circuit run, so their figures do not describe the
 circuit whose codes they would be compared with.
+
+### SNDR under mismatch and the MIM matching constant (DR21)
+
+The model bench under mismatch takes each sample's bit weights, coefficients and offset from that
+sample's own block decks, so its SNDR shows what the DAC's mismatch costs in linearity. The
+project row sndr_mismatch holds it at 66 dB in each of 30 fixed-seed samples at typical.
+
+The combined models that signoff uses scale each cap_mim_m3_1's area by a Gaussian draw times
+sw_mm_cmim / sqrt(W L), with sw_mm_cmim = 4.7e-3 in continuous/models_global.spice. That is a
+matching constant of 0.47 %um, or about 0.12 % for one 4 x 4 um unit. The kit's older ngspice
+model set (libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice) writes the same
+term with 0.01 x 2.8, which is 2.8 %um and about 0.7 % a unit. The figures in the datasheet and in
+the sndr_mismatch row rest on the combined models' 0.47 %um.
+
+`make mimmatch` repeats the row's run with 2.8 %um. Its bench (model_mim in
+records/noosar_records.toml) calls benches/model.tcl with `--mim-matching 2.8`, which adds
+`.param sw_mm_cmim = 0.028` after the corner's header in every block deck of that run. The option
+first checks that the header's MIM model takes its mismatch from sw_mm_cmim, and fails otherwise.
+No bench of the specification sets it. The seeds are those of the row's run, so sample n draws the
+same numbers in both runs, scaled by 2.8 / 0.47 for the MIM units.
+
+| Run | MIM matching | SNDR, least to greatest | Median | Samples under 66 dB | Plain SAR SNDR |
+|---|---|---|---|---|---|
+| sndr_mismatch row (`signoff sim signoff/noosar.toml model --corner typical --samples 30`) | 0.47 %um | 69.30 to 75.08 dB | 73.72 dB | 0 of 30 | 67.27 to 70.20 dB |
+| `make mimmatch` (`signoff sim records/noosar_records.toml model_mim --corner typical --samples 30`) | 2.8 %um | 54.52 to 72.56 dB | 62.72 dB | 23 of 30 | 54.43 to 68.72 dB |
+
+Both runs were made on the revision that adds the en pin and closes the bottom TGs half a cycle
+after the top switches, and without mismatch the same bench gives 75.03 dB there (plain SAR
+69.96 dB). With the combined models' 0.47 %um the SNR stays within 75.21 to 76.14 dB over the samples, so the spread of the SNDR is distortion
+from the weights. With 2.8 %um the SNR still lies within 74.80 to 76.12 dB, while the
+SNDR falls to a median of 62.72 dB and 23 of the 30 samples miss 66 dB. Sample 27 is the worst in
+both runs (69.30 and 54.52 dB), because it draws the same numbers. Which of the two figures the
+silicon follows is not settled here. With the older one, the array would need larger units or a
+trim of its MSB weights to hold 66 dB in most samples.
 
 ## Overrange
 
