@@ -66,9 +66,9 @@ blocks goes through a sky130_fd_sc_hd cell.
 
 The datasheet (doc/datasheet.md) lists every figure with its limit, corner, margin and source, and
 doc/corners.md holds the records made outside CI (crossings of the ranges, mismatch of the whole
-circuit and overrange). The CDAC array is drawn, and every bench simulates its Magic extraction
-(capacitance only). Every other block is simulated from its schematic, with estimated wire loads
-for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+circuit, the SNDR with the older model set's MIM mismatch, and overrange). The CDAC array is
+drawn, and every bench simulates its Magic extraction (capacitance only). Every other block is
+simulated from its schematic, with estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
 figures below come from `signoff sim` of each bench at the three corners on this revision, which
 are the runs that `signoff run` repeats in CI.
