@@ -66,9 +66,9 @@ blocks goes through a sky130_fd_sc_hd cell.
 
 The datasheet (doc/datasheet.md) lists every figure with its limit, corner, margin and source, and
 doc/corners.md holds the records made outside CI (crossings of the ranges, mismatch of the whole
-circuit and overrange). The CDAC array is drawn, and every bench simulates its Magic extraction
-(capacitance only). Every other block is simulated from its schematic, with estimated wire loads
-for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+circuit, the SNDR with the older model set's MIM mismatch, and overrange). The CDAC array is
+drawn, and every bench simulates its Magic extraction (capacitance only). Every other block is
+simulated from its schematic, with estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
 figures below come from `signoff sim` of each bench at the three corners on this revision, which
 are the runs that `signoff run` repeats in CI.
@@ -83,11 +83,13 @@ are the runs that `signoff run` repeats in CI.
 | residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | extracted array |
 | whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | whole circuit, extracted array |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted array |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0.198 V | | 0.401 V | whole circuit, extracted array |
 | C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | extracted array |
 | resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
 | total power (power) | 150 uW | 47.8 uW | | | whole circuit, logic on the kit's transistor netlists |
 | in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.09 dB | 75.63 dB | 74.25 dB | model with the corner's block figures |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.30 dB | | | model with each sample's block figures |
 | SNR gain of shaping (model, stretch) | 4 dB | 5.06 dB | 5.26 dB | 5.33 dB | model with the corner's block figures |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
 | codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
@@ -118,13 +120,24 @@ at the major carries to 0.1 LSB. The codes_hot_low_supply row converts the eight
 1.62 V, 125 C, a crossing of the ranges where the top-node switches once leaked two codes away
 (doc/failures.md).
 
+The whole-circuit benches (adc, shaping, plainsar and power) find each conversion from the logic's
+smp_top and read each code half a cycle into its valid pulse, so they stay right wherever reset
+puts the first conversion. smp_top is high through reset, so the first conversion starts three
+cycles before smp_top first falls, and every later one at a rising edge of smp_top. The input
+levels step 1.65 us apart, between the sampling windows of a first conversion anywhere from 250
+to 625 ns. The top_range row holds top_p and top_n within 0.3 V of the rails over the adc run, and
+the adc bench prints the plates' range beside it.
+
 The model bench simulates the blocks at its corner (coefficients, droop, offset without mismatch,
 the array's node capacitances and a .noise run of the preamp) and hands the figures to the
 real-number model (model/noosar_model.sv), which runs sar_ctrl itself and converts 8192 samples of
 a -1 dBFS sine on bin 17 at 500 kS/s. Every bin from 1 to 409 (24.96 kHz) except the signal counts
 as noise and distortion. The bit weights come from the extracted array, so a bridge drawn as three
 units (the planted fault bridge_three_units) makes the LSB half weigh 1.47 times its ideal and
-takes the SNDR to 49.8 dB at typical. The comparator noise is the preamp's whole output noise over
+takes the SNDR to 49.8 dB at typical. Under mismatch each sample's array bench gives that
+sample's weights, and over 30 fixed-seed samples at typical the SNDR lies between 69.30 and
+75.08 dB (the sndr_mismatch row, plain SAR 67.27 to 70.20 dB). doc/corners.md records the same run
+with the larger MIM mismatch of the kit's older model set. The comparator noise is the preamp's whole output noise over
 its DC gain, an estimate, since ngspice has no periodic noise analysis. The adc bench runs the
 same model on its eight levels with the corner's block figures, without the comparator and kT/C
 noise that a transient does not have, and prints the worst difference from the transistors' codes.
@@ -176,14 +189,14 @@ These commands build and check everything on a fresh machine:
 | `make rtl` | compiles sar_ctrl for d_cosim and writes its sky130_fd_sc_hd netlist |
 | `make model` | compiles the real-number model around sar_ctrl (build/model/model_run.vvp) |
 | `make layout` | draws the CDAC array in Magic into build/layout/cdac_array.gds |
-| `make sim` | converts the eight test levels at typical on transistors and prints each code and its error |
+| `make sim` | builds the logic, the model and the layout, converts the eight test levels at typical on transistors, and ends with a table of each level, its code and its error, and the worst error |
 | `make unit` | runs the project's own tests of its measurement scripts |
 | `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml and cdac_array.toml), and prints `signoff/pending` |
 | `make plots` | draws doc/cdac_array.png from the GDS with KLayout's Python module (`$PYTHON_EXE`), and doc/spectrum.png and doc/share.png with gnuplot from a model and adc run at typical |
-| `make mismatch`, `make crossings`, `make overrange` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
+| `make mismatch`, `make crossings`, `make overrange`, `make mimmatch` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
 
 `.ci/run` installs the Debian packages it uses, checks that the tools below are present, and calls
-`make test`. It prints its wall time.
+`make sim` and then `make test` on a clean tree. It prints its wall time.
 
 The tools are those of the machine image: ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys with
 read_slang, Magic, OpenROAD, tclsh 8.6 with tcllib (math::fourier for the spectra), make, the
@@ -194,9 +207,9 @@ because it fails as installed. LVS of the drawn array is made by signoff with Ma
 ### Run times
 
 Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
-whole-circuit adc deck (16.3 us, eight conversions) takes about 90 s at one corner, and the adc
+whole-circuit adc deck (16.7 us, eight conversions) takes about 90 s at one corner, and the adc
 bench about 3 minutes with the block decks and model runs for the agreement figure. The shaping
-deck (24.3 us, twelve conversions) takes about 2.5 minutes, the model bench about 45 s at one
+deck (24.7 us, twelve conversions) takes about 2.5 minutes, the model bench about 45 s at one
 corner, and the flow bench about 1.5 minutes on two cores. In the whole `.ci/run` (515 s wall
 time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 325 s and
 the four planted faults 175 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
