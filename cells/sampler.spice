@@ -36,9 +36,15 @@ xtopln topl smp_top vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as
 xtoplp topl smp_top_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bottom plates
-x9 vin b9 smp_bot smp_bot_b vdd vss sampler_tg16
-x8 vin b8 smp_bot smp_bot_b vdd vss sampler_tg8
-x7 vin b7 smp_bot smp_bot_b vdd vss sampler_tgmin
+x9 vin b9_switch smp_bot smp_bot_b vdd vss sampler_tg16
+x8 vin b8_switch smp_bot smp_bot_b vdd vss sampler_tg8
+x7 vin b7_switch smp_bot smp_bot_b vdd vss sampler_tgmin
+* series poly on the three largest MSB plates, 28 of the 31 units on top
+* Scaled inversely with the capacitor, so each of these plates swings with tau near 7 ns, slow
+* enough against the top reset to hold top within the rails when the TGs close.
+xr9 b9_switch b9 vss sky130_fd_pr__res_high_po w=0.35 l=8
+xr8 b8_switch b8 vss sky130_fd_pr__res_high_po w=0.35 l=16
+xr7 b7_switch b7 vss sky130_fd_pr__res_high_po w=0.35 l=32
 x6 vin b6 smp_bot smp_bot_b vdd vss sampler_tgmin
 x5 vin b5 smp_bot smp_bot_b vdd vss sampler_tgmin
 x4 vin b4 smp_bot smp_bot_b vdd vss sampler_tg16

@@ -174,3 +174,74 @@ part stands in ``signoff/pending``.
      - adc bench at fast with vdd at 1.62 V, which gives the typical codes with 0.70 LSB at worst,
        held by the project row codes_hot_low_supply, and the coefficients bench at every corner
        for the slower share (residual pole 0.014 at slow).
+   * - DR19
+     - In a fresh clone ``make sim`` stopped at once, because the adc bench simulates the drawn
+       array and sim built only the logic. After a full build it printed about 90 figures.
+     - blocks the README's main command
+     - ``make sim`` builds the logic, the model and the layout and ends with a table of level,
+       code and error for the eight conversions and the worst error (scripts/sim_table.tcl).
+     - ``.ci/run`` runs ``make sim`` on its clean checkout before ``make test``; the table's
+       reader has its own tests (tests/test_sim_table.tcl).
+   * - DR20
+     - The sndr row is held on the extracted weights without mismatch. Over 30 fixed-seed samples
+       at typical the model gives 69.3 to 75.0 dB, and nothing held that spread.
+     - unmeasured margin on the headline figure
+     - A project row on the model's SNDR in each of 30 samples, where each sample's array bench
+       gives that sample's weights.
+     - project row sndr_mismatch (at least 66 dB in each of 30 samples at typical). The model
+       bench gave 69.30 to 75.08 dB, plain SAR 67.27 to 70.20 dB.
+   * - DR21
+     - The combined models that signoff uses give the MIM unit 0.47 %um of mismatch, the kit's
+       older model set 2.8 %um. With the older figure about half the samples could fall under
+       66 dB.
+     - a risk to state
+     - A record outside CI with the MIM matching scaled to 2.8 %um, and the datasheet says which
+       figure the mismatch results rest on.
+     - ``make mimmatch`` (records/noosar_records.toml, benches/model.tcl --mim-matching 2.8), in
+       doc/corners.md: 54.52 to 72.56 dB over the same 30 samples, 23 of them under 66 dB.
+   * - DR22
+     - rst_n was released straight into the flops, so a release inside a recovery window could
+       leave the counter and the SAR register apart, and en adds a second asynchronous pin. With a
+       synchroniser the first conversion moves by two cycles and the benches that read codes at
+       fixed times read the conversion before.
+     - blocks every whole-circuit row once a synchroniser is added
+     - Two-flop synchronisers on rst_n and en, asserting at once and releasing on a clock edge.
+       Every whole-circuit bench finds each conversion from smp_top and reads each code at its
+       valid pulse.
+     - logic bench (rst_n and en released at seven phases each, two inside the setup window,
+       latency of three edges checked), planted fault reset_sync_without_en; adc, shaping,
+       plainsar, power and wakeup benches, which were also run with reset released at 566 ns
+       (same codes, no timing fault).
+   * - DR23
+     - With en low and the clock running, the en synchroniser, the clock gate and the rst_n
+       synchroniser would keep toggling, about 1.5 uW against a 1 uW target.
+     - blocks the standby row
+     - A kit and2 of clk and the raw en clocks both synchronisers and the kit clock gate, and every
+       other flop sits behind the gate. The rst_n synchroniser runs on the and2's clock beside the
+       en synchroniser rather than behind the gate, so that the first conversion still starts on
+       the third edge after en rises. With en low nothing behind the and2 sees a clock.
+     - standby bench and its project row (at most 1 uW at typical): 0.197 uW, of which sar_ctrl
+       on the kit's cells takes 0.186 uW. The logic bench checks that no edge passes the and2
+       while en is low.
+   * - DR24
+     - Top switches and bottom TGs closed on one edge. The plates swung with a 3 ns time constant
+       and the top reset needs 16 ns at slow, so top followed a full-scale plate step: 2.38 V at
+       fast (vdd 1.98 V) and 1.94 V at slow (vdd 1.62 V), 0.4 V of forward bias on the top
+       reset's drain. The codes did not move.
+     - costs reliability margin
+     - The bottom TGs close and open half a cycle after the top switches, so top holds VREF when
+       the plates swing, and series poly on the three largest MSB plates (b9, b8, b7) slows them to
+       a time constant near 7 ns. A slower TG gate drive was tried first and moved plain-SAR codes
+       at slow (doc/failures.md). Reset and power-down keep the sampler tracking.
+     - project row top_range (adc.top_beyond_rails_v at most 0.3 V at every corner): 0, 0.166 and
+       0.096 V at typical, slow and fast, 0.136 V at fast with 1.62 V. The adc bench prints the
+       plates' range beside it (-0.52 to 1.84 V over the corners, a driven node).
+   * - DR25
+     - The T-switch's middle node was budgeted at 5 fF a side, while the schematic's junctions and
+       overlaps already give 4.4 to 5.5 fF, and mid joins p+ and n+ diffusions.
+     - cosmetic
+     - Budget 7 fF a side (m = 0.003) and print m from the coefficients fit.
+     - The coefficients bench prints mid_share = 1 - a - b from its fit (-0.0034 at typical on the
+       schematic switch, so charge injection and coupling outweigh the middle node there). The run
+       that holds the 7 fF is the coefficients bench on the drawn and extracted ns_switch, which
+       comes with the drawn comparator and C_NS switch and stands in signoff/pending.

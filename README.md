@@ -26,7 +26,7 @@ through ngspice's d_cosim in the whole-circuit benches.
                                            │                                         ├─► latch ─► dcmp
                                            └─► ns_switch ─► C_NS ─► preamp ns pair ──┘      │
                                                                                             ▼
-                           clk, rst_n, ns_en ─────────────────────────────────────────► sar_ctrl ─► data[9:0], valid
+                       clk, rst_n, en, ns_en ─────────────────────────────────────────► sar_ctrl ─► data[9:0], valid
 ```
 
 The array is a 5+5 split array of 4 x 4 um cap_mim_m3_1 units. The MSB half sits on top, a
@@ -56,7 +56,8 @@ blocks goes through a sky130_fd_sc_hd cell.
 | vref | in | 1.2 V reference |
 | vcm | in | 0.9 V mid-rail |
 | clk | in | 8 MHz, 50 % duty |
-| rst_n | in | asynchronous reset, active low, also clears C_NS |
+| rst_n | in | reset, active low, asserted at once and released on a clock edge; also clears C_NS |
+| en | in | 1 runs the converter, 0 powers it down to leakage; asserted at once and released on a clock edge |
 | ns_en | in | static, 1 enables shaping, 0 disables the path and clears C_NS |
 | data[9:0] | out | code of the last conversion, offset binary |
 | valid | out | high for one cycle after every conversion |
@@ -171,6 +172,7 @@ signoff/cdac_array.limits.toml. Both limits files are locked copies that are nev
 | bridge_three_units | the bridge drawn as three units | sndr (the model's weights from the extraction) |
 | msb_unit_on_bit8 | one MSB unit strapped to bit 8 in the layout | LVS of cdac_array.toml |
 | share_armed_early | the share cycle decoded one cycle early in sar_ctrl | logic_bench |
+| reset_sync_without_en | the reset synchroniser cleared by rst_n alone, so power-down freezes the sequencer | logic_bench |
 Only a run whose last line is SIGNOFF PASS is signed off.
 
 The Makefile exports MALLOC_PERTURB_=165 to every command it runs. ngspice 45's d_cosim compares

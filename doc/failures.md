@@ -238,8 +238,21 @@ Four more things were learned on the way:
 - The driver's turn-off devices at L 0.15 leaked 0.35 uA from vdd at fast in power-down, where
   they sit off across the whole supply. At L 0.35 they leaked 0.28 nA.
 
-Open: a turn-on that moves no plain-SAR code at slow. The row that would hold top within 0.3 V of
-the rails is not in signoff/noosar.toml yet.
+Fix: the sampler keeps fast bottom TGs, which the logic now closes half a cycle after the top
+switches, and only the series poly on b9, b8 and b7 (8, 16 and 32 um) slows those plates to a
+time constant near 7 ns at typical. Top then has held VREF for half a cycle when the plates swing,
+and it follows them by less than it used to. The adc and plainsar benches on this sampler gave
+(`signoff sim signoff/noosar.toml adc --corner CORNER` and the same for plainsar at slow and fast):
+
+| Figure | typical | slow | fast | fast, 1.62 V |
+|---|---|---|---|---|
+| top range | 0.016 to 1.783 V | -0.041 to 1.786 V | 0.082 to 2.076 V | 0.203 to 1.756 V |
+| top_beyond_rails_v (row top_range, 0.3 V) | 0 V | 0.166 V | 0.096 V | 0.136 V |
+| plate range | -0.48 to 1.83 V | -0.52 to 1.82 V | -0.44 to 1.84 V | -0.35 to 1.79 V |
+| worst code error | 0.70 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB |
+| plainsar misses | | 0 | 0 | |
+
+The cause of the gate driver's shift at slow is still not known.
 
 ## Standby power of the clocked logic
 
@@ -251,6 +264,7 @@ bench gives 17.91 uW, 16.37 uW of it in the logic and 1.54 uW in the core's vdd.
 0.78 uA goes at 125 C has not been broken down. The sampler and the preamp in their power-down
 state take 0.2 nA and 2.4 nA of it (operating points at ff, 125 C).
 
-Fix, not yet made: the and2 of clk and the raw en, the en synchroniser and the kit clock gate
-described under Power-down in the design, so that no flop behind the gate is clocked while en is
-low. The row stays in `signoff/pending` until a standby run shows it met.
+Fix: a kit and2 of clk and the raw en clocks the en and rst_n synchronisers and the kit clock
+gate, and every other flop of sar_ctrl sits behind the gate, so no flop is clocked while en is
+low. The standby bench then gave 0.197 uW at typical (0.186 uW of it in the logic) and 2.18 uW at
+fast (0.63 uW in the logic, 1.54 uW in the core's vdd).
