@@ -63,6 +63,31 @@ blocks goes through a sky130_fd_sc_hd cell.
 | valid | out | high for one cycle after every conversion |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+## Power-down and reset
+
+With en low the converter draws leakage only. sar_ctrl is held in reset, so the sampler tracks
+(top at VREF, topl at VCM, every bottom plate on the input), the drivers and the share are off,
+C_NS is held at VCM, data reads 0 and valid stays low. In the preamplifier a PMOS cuts the bias
+resistor at its vdd end and an NMOS clamps the bias node to vss, so the tails and loads carry no
+current, and the latch is never clocked, so it rests in precharge. In the logic a kit and2 of clk
+and the raw en clocks two-flop synchronisers on en and on rst_n and the kit clock gate
+(sky130_fd_sc_hd__dlclkp) that feeds every other flop, so nothing toggles behind the and2 while en
+is low. en reaches the analog core through a kit buffer and inverter like every other control
+line.
+
+en and rst_n both assert the reset at once and release it on a clock edge. The first conversion
+starts on the third rising edge after the later of the two rises, or the fourth when it rises
+inside the first synchroniser flop's setup window, from the same state as after reset. A fall of
+en or rst_n during a conversion discards it, and no valid carries a partly cleared code. When en
+rises the preamplifier's bias node ramps through its 400 kohm resistor and the tail current
+reaches 97 % of its final value 278 ns later at slow, before the first sampling instant 596 ns
+after en.
+
+The bottom-plate TGs close and open half a cycle after the top switches (falling edges of cycles
+0 and 3), so top already holds VREF when the plates swing to a new input. Series poly on the three
+largest MSB plates slows their swing to a time constant near 7 ns, and top stays within 0.3 V of
+the rails at every corner (the top_range row), where it once rose 0.4 V above vdd.
+
 ## Results
 
 The datasheet (doc/datasheet.md) lists every figure with its limit, corner, margin and source, and
@@ -71,8 +96,9 @@ circuit, the SNDR with the older model set's MIM mismatch, and overrange). The C
 drawn, and every bench simulates its Magic extraction (capacitance only). Every other block is
 simulated from its schematic, with estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
-figures below come from `signoff sim` of each bench at the three corners on this revision, which
-are the runs that `signoff run` repeats in CI.
+figures below come from the `signoff run` of `.ci/run` in a clean clone of this revision's circuits,
+benches and logic, except the fast standby figure, which comes from `signoff sim` of the standby
+bench at fast.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -81,22 +107,24 @@ are the runs that `signoff run` repeats in CI.
 | model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and whole circuit |
 | NTF zero b (coefficients) | 0.46 to 0.54 | 0.507 | 0.513 | 0.507 | extracted array |
 | residual pole abs(b - g a) (coefficients) | 0.05 | 0.010 | 0.014 | 0.011 | extracted array |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | extracted array |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.024 | | | extracted array |
 | whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | whole circuit, extracted array |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted array |
-| top beyond the rails over the run (adc, project row) | 0.3 V | 0.198 V | | 0.401 V | whole circuit, extracted array |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.166 V | 0.096 V | whole circuit, extracted array |
 | C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | extracted array |
-| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | schematic |
-| offset sigma, 30 fixed-seed samples (offset) | 4 mV | 1.99 mV | | | schematic |
-| total power (power) | 150 uW | 47.8 uW | | | whole circuit, logic on the kit's transistor netlists |
-| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.09 dB | 75.63 dB | 74.25 dB | model with the corner's block figures |
+| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.68 ns at -40 C, 0.85 ns at 125 C | | schematic |
+| offset sigma, 30 fixed-seed samples (offset) | 4 mV | 2.51 mV | | | schematic |
+| total power (power) | 150 uW | 48.0 uW | | | whole circuit, logic on the kit's transistor netlists |
+| standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | whole circuit, logic on the kit's transistor netlists |
+| worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | whole circuit, extracted array |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.03 dB | 75.59 dB | 74.22 dB | model with the corner's block figures |
 | in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.30 dB | | | model with each sample's block figures |
-| SNR gain of shaping (model, stretch) | 4 dB | 5.06 dB | 5.26 dB | 5.33 dB | model with the corner's block figures |
+| SNR gain of shaping (model, stretch) | 4 dB | 5.15 dB | 5.26 dB | 5.29 dB | model with the corner's block figures |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
 | codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
 | logic testbench failures and unknown outputs after reset (logic) | 0 and 0 | 0 and 0 | | | RTL, gate netlist for the reset test |
 | routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
-| worst setup or hold slack of sar_ctrl, 5 % derate (flow) | 0 ns | | 0.92 ns | 0.26 ns | routed sar_ctrl with its extracted SPEF |
+| worst setup or hold slack of sar_ctrl, 5 % derate (flow) | 0 ns | | 0.89 ns | 0.26 ns | routed sar_ctrl with its extracted SPEF |
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | extracted array |
 | array area with its dummies (cdac_array.toml, LVS) | | 14,236 um2 | | | extracted array |
 
@@ -208,14 +236,15 @@ because it fails as installed. LVS of the drawn array is made by signoff with Ma
 
 ### Run times
 
-Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The
-whole-circuit adc deck (16.7 us, eight conversions) takes about 90 s at one corner, and the adc
-bench about 3 minutes with the block decks and model runs for the agreement figure. The shaping
-deck (24.7 us, twelve conversions) takes about 2.5 minutes, the model bench about 45 s at one
-corner, and the flow bench about 1.5 minutes on two cores. In the whole `.ci/run` (515 s wall
-time) the drawn array's sign-off took about 15 s, and in noosar.toml the spec check took 325 s and
-the four planted faults 175 s. Each bench's `minutes` setting in signoff/noosar.toml leaves
-several times its measured run time.
+Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The whole
+`.ci/run` took 1749 s. `make sim` took about 5 minutes of it after a build of a few seconds, because signoff
+extracts the array and simulates the block decks of the agreement figure around the whole-circuit
+deck. In noosar.toml the spec check took 1134 s and the five planted faults 300 s, and the drawn
+array's sign-off took about 20 s. The spec check is bound by the machine's cores: with eight benches
+side by side the adc bench took 6.5 to 7 minutes at a corner, shaping 8, power 7, plainsar 4.5 to
+6, standby 4, wakeup 2.5, the model bench 1 to 1.5 and the flow 4, and the 30 mismatch samples of
+the model and coefficients benches fill the rest. Each bench's `minutes` setting in
+signoff/noosar.toml leaves at least twice the time it took there.
 
 ## Repository
 

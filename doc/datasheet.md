@@ -21,7 +21,8 @@ SystemVerilog on sky130_fd_sc_hd.
 | vref | in | 1.2 V reference, about 2.2 uA average at typical |
 | vcm | in | 0.9 V mid-rail, no net current |
 | clk | in | 8 MHz, 50 % duty |
-| rst_n | in | asynchronous reset, active low, also clears C_NS |
+| rst_n | in | reset, active low, asserted at once and released on a clock edge, also clears C_NS |
+| en | in | 1 runs the converter, 0 powers it down to leakage, asserted at once and released on a clock edge |
 | ns_en | in | static, 1 enables shaping, 0 disables the path and clears C_NS |
 | data[9:0] | out | code of the last conversion, offset binary, D = floor(512 + VIN / LSB) |
 | valid | out | high for one cycle after every conversion |
@@ -36,15 +37,17 @@ registered on the next rising edge.
 
 | Cycle | Action |
 |---|---|
-| 0 to 2 | top, topl and bottom-plate switches on, the input is tracked |
+| 0 | rising edge: top and topl switches on; falling edge: bottom-plate TGs on, the input is tracked |
+| 1 to 2 | the input is tracked |
 | 3 | rising edge: top and topl switches off (sampling instant); falling edge: bottom TGs off |
 | 4 to 13 | one decision a cycle, MSB first |
 | 14 | rising edge: final code applied; falling edge: residue shared onto C_NS |
 | 15 | rising edge: share off, data and valid updated; falling edge: drivers off |
 
-The input must be settled by the rising edge of cycle 3. A reset during a conversion discards it
-and clears C_NS, and the first conversion after reset starts at the first rising edge after
-rst_n goes high. After ns_en changes, codes are within the shaped span again by the third
+The input must be settled by the rising edge of cycle 3. A reset or a power-down during a
+conversion discards it and clears C_NS. rst_n and en pass through two-flop synchronisers, so the
+first conversion starts on the third rising edge after the later of the two rises (the fourth when
+it rises inside the first flop's setup window). After ns_en changes, codes are within the shaped span again by the third
 conversion (logic bench).
 
 ## Figures
@@ -56,13 +59,12 @@ block figures that the model bench measured at the same corner. Corners are typi
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
 resistors and capacitors low). The margin is taken at the worst corner.
 
-The figures below come from `signoff sim` runs of the benches at the three corners on this
-revision, the same benches and corners that `signoff run` holds to the limits in CI:
-`signoff sim signoff/noosar.toml adc coefficients plainsar shaping --corner typical,slow,fast`,
-the same for droop, comparator, power and model, and the flow and logic benches at typical. The
-comparator's offset is from the 30-sample run of the offset bench in CI. The CI run of this
-revision (`.ci/run` in a fresh clone, SIGNOFF PASS for both configurations) gave the same
-figures for every row.
+The figures below come from the `signoff run` of `.ci/run` in a clean clone with an empty HOME,
+on the revision whose circuits, benches and logic this page describes (only this page, the README
+and two bench time-outs changed after it). That run simulates every bench at the corners of its rows, and the
+30-sample rows (offset, residual pole and SNDR under mismatch) at typical. Figures that no row
+holds at a corner (power at slow and fast, standby at fast) come from `signoff sim
+signoff/noosar.toml BENCH --corner CORNER` on the same revision.
 
 | Figure | Limit | typical | slow | fast | Worst margin | Source |
 |---|---|---|---|---|---|---|
@@ -70,28 +72,35 @@ figures for every row.
 | worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
 | NTF zero b (coefficients) | 0.46 to 0.54 | 0.507 | 0.513 | 0.507 | 0.027 (slow) | extracted |
 | residual pole abs(b - g a) (coefficients) | 0.05 | 0.010 | 0.014 | 0.011 | 0.036 (slow) | extracted, schematic preamp |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | 0.025 | extracted, schematic preamp |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.024 | | | 0.026 | extracted, schematic preamp |
+| middle-node share m = 1 - a - b (coefficients) | | -0.003 | -0.012 | -0.003 | | extracted array, schematic switch |
 | share gain a (coefficients) | | 0.497 | 0.499 | 0.496 | | extracted |
 | ns pair gain g (coefficients) | | 1.000 | 1.000 | 1.000 | | schematic |
 | whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | 0.043 (fast) | extracted, whole circuit |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | | extracted, whole circuit |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.166 V | 0.096 V | 0.134 V (slow) | extracted, whole circuit |
+| top range over the run (adc) | | 0.016 to 1.783 V | -0.041 to 1.786 V | 0.082 to 2.076 V | | extracted, whole circuit |
+| bottom-plate range over the run, a driven node (adc) | | -0.48 to 1.83 V | -0.52 to 1.82 V | -0.44 to 1.84 V | | extracted, whole circuit |
 | C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | 0.25 LSB | extracted |
-| resolve time of 0.5 LSB (comparator) | 25 ns | | 0.71 ns at -40 C, 0.87 ns at 125 C | | 24.1 ns | schematic |
-| comparator offset sigma, 30 samples (offset) | 4 mV | 1.99 mV | | | 2.01 mV | schematic |
+| resolve time of 0.5 LSB (comparator) | 25 ns | | 0.68 ns at -40 C, 0.85 ns at 125 C | | 24.1 ns | schematic |
+| comparator offset sigma, 30 samples (offset) | 4 mV | 2.51 mV | | | 1.49 mV | schematic |
 | comparator input noise, an estimate from .noise (model) | | 0.33 mV | 0.27 mV | 0.41 mV | | schematic |
-| total power (power) | 150 uW | 47.8 uW | | | 102 uW | extracted, logic on the kit's cell netlists |
-| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.09 dB | 75.63 dB | 74.25 dB | 8.25 dB (fast) | model |
-| in-band SNDR, stretch (model) | 70 dB | 75.09 dB | 75.63 dB | 74.25 dB | 4.25 dB (fast) | model |
-| SNR gain of shaping, stretch (model) | 4 dB | 5.06 dB | 5.26 dB | 5.33 dB | 1.06 dB (typical) | model |
-| in-band SNDR with ns_en low (model) | | 69.92 dB | 70.40 dB | 69.23 dB | | model |
+| total power (power) | 150 uW | 48.0 uW | | | 102 uW | extracted, logic on the kit's cell netlists |
+| standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | 0.80 uW | schematic core, logic on the kit's cell netlists |
+| worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | 1.40 LSB | extracted, whole circuit |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.03 dB | 75.59 dB | 74.22 dB | 8.22 dB (fast) | model |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.30 dB | | | 3.30 dB | model with each sample's block figures |
+| in-band SNDR, stretch (model) | 70 dB | 75.03 dB | 75.59 dB | 74.22 dB | 4.22 dB (fast) | model |
+| SNR gain of shaping, stretch (model) | 4 dB | 5.15 dB | 5.26 dB | 5.29 dB | 1.15 dB (typical) | model |
+| in-band SNDR with ns_en low (model) | | 69.96 dB | 70.36 dB | 69.23 dB | | model |
 | model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted whole circuit |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | | extracted, whole circuit |
 | codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | | extracted, whole circuit |
-| topl range over the run (adc) | | 0.145 to 1.390 V | 0.142 to 1.387 V | 0.148 to 1.378 V | | extracted, whole circuit |
+| topl range over the run (adc) | | 0.145 to 1.338 V | 0.142 to 1.338 V | 0.148 to 1.337 V | | extracted, whole circuit |
 | logic testbench failures (logic) | 0 | 0 | | | | RTL with the model's analog core |
 | unknown outputs after reset (logic) | 0 | 0 | | | | RTL and gate netlist in Icarus |
 | routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | | stock OpenROAD flow on sky130hd |
-| worst setup or hold slack, 5 % derate (flow) | 0 ns | | 0.92 ns | 0.26 ns | 0.26 ns | routed sar_ctrl with its SPEF |
+| worst setup or hold slack, 5 % derate (flow) | 0 ns | | 0.89 ns | 0.26 ns | 0.26 ns | routed sar_ctrl with its SPEF |
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | 0.038 | extracted |
 
 The flow's slow and fast columns are the kit's nearest Liberty views (ss at 1.60 V and -40 C, ff at
@@ -116,16 +125,41 @@ area once drawn, and about 500 um2 for the switches, drivers and latch.
 
 | Supply | Power at typical |
 |---|---|
-| VDD, analog core and its kit-cell interface | 35.0 uW |
+| VDD, analog core and its kit-cell interface | 34.7 uW |
 | VREF | 2.6 uW |
 | VCM | 0.0 uW |
-| VDD, sar_ctrl on sky130_fd_sc_hd cells | 10.1 uW |
-| total | 47.8 uW |
+| VDD, sar_ctrl on sky130_fd_sc_hd cells | 10.7 uW |
+| total | 48.0 uW |
 
 The power bench adds the analog supplies of a whole-circuit run over two conversions to a run of
 sar_ctrl alone on the kit's transistor netlists for one conversion with the same decisions
 replayed (`signoff sim signoff/noosar.toml power --corner typical`). At fast the same bench gives
-74.1 uW and at slow 32.9 uW. The preamplifier takes most of the analog figure (18 uA at typical).
+73.7 uW and at slow 33.5 uW. The preamplifier takes most of the analog figure (18 uA at typical).
+
+## Power-down
+
+With en low sar_ctrl is held in reset behind its clock gate, the preamplifier's bias is cut at the
+resistor and clamped at the bias node, and the sampler tracks the input. The standby bench
+averages every supply of adc_core with en low, after the latch has resolved, and adds sar_ctrl on
+the kit's cell netlists with en low and the clock running (`signoff sim signoff/noosar.toml standby`).
+
+| Standby figure (standby bench) | typical | fast |
+|---|---|---|
+| analog core, vdd, vref and vcm | 0.011 uW | 1.544 uW |
+| sar_ctrl on the kit's cells | 0.186 uW | 0.632 uW |
+| total (row: 1 uW at typical) | 0.197 uW | 2.18 uW |
+
+At fast, 125 C, the core's vdd figure is leakage of the kit-cell interface and the switches, and
+it has not been broken down further. The wake-up bench holds en low, raises it 30 ns into a high
+clock phase and converts 514.60, 1000.40 and 23.70 with shaping on, each conversion found from
+smp_top and read at its valid pulse. The first level sits 2.6 LSB above the MSB carry, so a first
+decision taken on a bias still ramping would cost more than 2 LSB.
+
+| Wake-up figure (wakeup bench) | typical | slow | fast |
+|---|---|---|---|
+| worst code error of the three conversions (row: 2 LSB) | 0.60 LSB | 0.60 LSB | 0.60 LSB |
+| tail bias at 97 % after en rises | 238 ns | 278 ns | 209 ns |
+| first sampling instant after en rises | 596 ns | 596 ns | 596 ns |
 
 ## Noise and SNDR
 
@@ -144,15 +178,23 @@ except the signal counts as noise and distortion.
 | sharing kT/C on C_NS, differential | 0.058 mV | 0.048 mV | 0.072 mV |
 | top-node attenuation | 0.920 | 0.926 | 0.915 |
 | C_NS leakage over one period | 0.0006 % | 0.0006 % | 0.031 % |
-| SNDR, ns_en high | 75.09 dB | 75.63 dB | 74.25 dB |
-| SNR, ns_en high | 75.57 dB | 76.09 dB | 75.02 dB |
-| SNDR, ns_en low | 69.92 dB | 70.40 dB | 69.23 dB |
+| SNDR, ns_en high | 75.03 dB | 75.59 dB | 74.22 dB |
+| SNR, ns_en high | 75.54 dB | 76.05 dB | 74.98 dB |
+| SNDR, ns_en low | 69.96 dB | 70.36 dB | 69.23 dB |
 
 The comparator noise is the preamplifier's whole output noise divided by its DC gain, because
 ngspice has no periodic noise analysis. The latch's own noise is left out. The SNDR figures are
-therefore estimates of the noise and exact for the model's weights and coefficients. A DAC with
-mismatch is not in the model's SNDR (the weights are those of the extracted array without
-mismatch).
+therefore estimates of the noise and exact for the model's weights and coefficients.
+
+Under mismatch each sample's array bench gives that sample's bit weights to the model. Over 30
+fixed-seed samples at typical (the sndr_mismatch row) the SNDR lies between 69.30 and 75.08 dB.
+A `signoff sim signoff/noosar.toml model --corner typical --samples 30` run outside CI, which gave
+the same SNDR range, put the plain SAR between 67.27 and 70.20 dB and the SNR between 75.21 and
+76.14 dB, so the spread is distortion from the weights. These figures rest on the MIM mismatch of the kit's combined models,
+which signoff uses (0.47 %um, 0.12 % for a 4 x 4 um unit). The kit's older ngspice model set gives
+2.8 %um. With the MIM matching scaled to that figure (`make mimmatch`, doc/corners.md) the same 30
+samples give 54.52 to 72.56 dB with a median of 62.72 dB, and 23 of them miss 66 dB. The row
+holds the combined models' figure.
 
 ![Model output spectrum at typical](spectrum.png)
 
@@ -172,8 +214,11 @@ with the same corner's block figures.
 Ten fixed-seed mismatch samples of the whole circuit at typical stay within 1.90 LSB of every
 level, with the comparator's offset as the larger part (doc/corners.md). The common shift of the
 codes against the ideal loop, which stands for the converter's offset, lies between -0.63 and
-+1.13 LSB, and the rest between 0 and 1.0 LSB. The comparator offset sigma is 1.99 mV at the top
-node, 0.92 LSB there.
++1.13 LSB, and the rest between 0 and 1.0 LSB. Those samples were run on an earlier revision, before
+the power-down devices and the synchronisers. The comparator offset sigma is 2.51 mV at the top
+node on this revision, 1.16 LSB there. It read 1.99 mV before the preamplifier gained its
+power-down devices, which change the fixed-seed draws of every device, and 30 samples estimate a
+sigma only to about 13 %.
 
 The adc, coefficients, comparator and droop benches pass at every crossing of the ranges (ss at
 125 C and at 1.98 V, ff at -40 C and at 1.62 V), with the typical codes and 0.70 LSB at worst. Levels
