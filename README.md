@@ -173,8 +173,13 @@ noise that a transient does not have, and prints the worst difference from the t
 
 The logic bench (benches/logic.tcl) runs sar_ctrl around the model's analog core with ideal block
 figures in Icarus. It checks the codes with shaping off and on, the valid strobe, the three charge
-rules, ns_en changes and resets in the middle of a conversion, and it runs the reset test on the
-RTL and on the gate netlist with the kit's functional cell models. With shaping on, a level above
+rules, ns_en changes and resets in the middle of a conversion. It releases rst_n and en at seven
+phases of the clock each, two of them inside the first synchroniser flop's setup window, and
+checks that the first conversion starts on the third edge. It drops en at every half cycle of a
+conversion and around the share and valid edges, and checks that no valid comes for the
+discarded conversion, that C_NS is cleared, that the next conversion is good and that no clock
+edge passes the and2 while en is low. It runs the reset test on the RTL and on the gate netlist
+with the kit's functional cell models, with rst_n and with en. With shaping on, a level above
 1023.5 LSB clips at the top code, and the next code may then sit up to 0.75 LSB high.
 
 The flow bench takes sar_ctrl with rtl/sar_ctrl.sdc through the stock OpenROAD flow on sky130hd to
