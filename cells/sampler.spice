@@ -40,8 +40,8 @@ x9 vin b9_switch smp_bot smp_bot_b vdd vss sampler_tg16
 x8 vin b8_switch smp_bot smp_bot_b vdd vss sampler_tg8
 x7 vin b7_switch smp_bot smp_bot_b vdd vss sampler_tgmin
 * series poly on the three largest MSB plates, 28 of the 31 units on top
-* Scaled inversely with the capacitor, so each of these plates swings with tau near 7 ns, slow
-* enough against the top reset to hold top within the rails when the TGs close.
+* Scaled inversely with the capacitor, so each of these plates swings with tau near 7 ns (estimated
+* from the TG and poly resistance), slow enough against the top reset to hold top within the rails.
 xr9 b9_switch b9 vss sky130_fd_pr__res_high_po w=0.35 l=8
 xr8 b8_switch b8 vss sky130_fd_pr__res_high_po w=0.35 l=16
 xr7 b7_switch b7 vss sky130_fd_pr__res_high_po w=0.35 l=32
