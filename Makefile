@@ -43,14 +43,16 @@ build/model/model_run.vvp: model/model_run.sv model/noosar_model.sv rtl/sar_ctrl
 	mkdir -p build/model
 	iverilog -g2012 -s model_run -o $@ $^ $(HD_MODELS)
 
-# CDAC array, drawn from the kit's MIM generator
-layout: build/layout/cdac_array.gds
+# CDAC array, preamplifier, latch and C_NS switch, drawn from the kit's generators
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
-# Magic goes on after a Tcl error, so the old GDS is removed first and its absence fails the rule
-build/layout/cdac_array.gds: layout/cdac_array.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	$(MAGIC) layout/cdac_array.tcl > build/layout/magic.log 2>&1 < /dev/null
+# Each script keeps its cells in its own folder. Magic goes on after a Tcl error, so the old
+# GDS and cells are removed first and a missing GDS fails the rule.
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 
 # Pictures in doc/: cdac_array.png is drawn by scripts/layout_png.py from the built GDS, and

@@ -169,8 +169,8 @@ proc bottom_net {column row} {
 
 # Unit
 
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout/cdac_array
+cd build/layout/cdac_array
 snap internal
 load cdac_array_unit -silent
 box values 0 0 0 0
@@ -425,5 +425,5 @@ foreach name $port_order {
 
 select top cell
 save cdac_array
-gds write cdac_array.gds
+gds write ../cdac_array.gds
 quit -noprompt
