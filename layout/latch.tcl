@@ -1,0 +1,374 @@
+# latch: StrongARM latch with a set-reset hold, mirror-symmetric about x = 0
+
+# Floorplan of the inn half (x > 0), inner column first. The inp half is its mirror image,
+# with set for reset, q for qb and so on.
+#   vdd tap
+#   row C, pmos   predn  preon  regpn   resetp  qpa  qpb
+#   row B, nmos                 regnn   resetn  qna  qnb
+#   vss tap
+#   row A, nmos   tail   inn    canceln
+# Row A has its gates below, where inp, inn and clk come in. Rows B and C share a gate line
+# in each column. The tail is split into two 1 um halves, one each side of the axis, so that
+# the axis needs no device of its own.
+# Three pairs of nets cross the axis: the drains (to the far cancel device), set_b and reset_b
+# (regeneration) and q and qb (the hold). Each pair runs as mirror images at two heights, so
+# the two nets of a pair get equal lengths but different neighbours.
+
+# Rows, um: the diffusion edge that the row is aligned to
+set row_a 0.70
+set tail_bottom 1.70
+set row_b 5.00
+set row_c 6.30
+set vss_y 3.35
+set vdd_y 8.65
+
+# Columns of the inn half, um from the axis
+set x_tail 0.615
+set x_input 2.21
+set x_cancel 3.69
+set x_regen 2.825
+set x_inverter 3.955
+set x_nor_a 5.085
+set x_nor_b 6.215
+set x_drain_charge 0.565
+set x_output_charge 1.695
+
+# Tracks, um
+set drain_track_y {drain_p 0.95 drain_n 1.45}
+set tail_track_y 2.20
+set set_b_track_y 5.55
+set reset_b_track_y 6.00
+set charge_track_y 6.55
+set output_track_y {q 7.82 qb 7.19}
+set output_leg_x 7.10
+set regen_link_x 3.35
+set inverter_link_x 4.45
+set output_link_x 5.65
+
+# Gate contact of the generator, centre from the channel edge, um
+set gate_reach(n) 0.275
+set gate_reach(p) 0.32
+
+set half_width 7.25
+set edge 7.45
+
+# Drawing helpers
+
+proc iu {um} {
+    return [expr {round($um * 200)}]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
+        [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc both {layer x1 y1 x2 y2} {
+    draw $layer $x1 $y1 $x2 $y2
+    draw $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+# vertical metal1 on a drain or source stripe, 0.23 um like the generator's
+proc stripe {x y1 y2} {
+    draw metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc via1 {x y} {
+    draw metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    draw metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    draw metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    draw via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc metal2_run {x1 x2 y} {
+    draw metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+proc metal2_rise {x y1 y2} {
+    draw metal2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] $y2
+}
+
+proc metal3_run {x1 x2 y} {
+    draw metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+proc metal3_rise {x y1 y2} {
+    draw metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Unit devices, each in its own cell; the channel's extent is kept for placement
+
+file mkdir build/layout/latch
+cd build/layout/latch
+snap internal
+
+proc unit {name device params} {
+    global channel
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] \
+        {nf 1 guard 0} $params]
+    set gate [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos} $device]
+    box values -4000 -4000 4000 4000
+    select clear
+    select area $gate
+    set channel($name) [lmap value [select bbox] {expr {$value / 200.0}}]
+    select clear
+    save $name
+}
+
+unit latch_tail nfet_01v8 {w 1 l 0.15 topc 0 botc 1}
+unit latch_input nfet_01v8_lvt {w 2 l 0.5 topc 0 botc 1}
+unit latch_cancel nfet_01v8_lvt {w 1 l 0.5 topc 0 botc 1}
+unit latch_nfet_100 nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
+unit latch_nfet_050 nfet_01v8 {w 0.5 l 0.15 topc 1 botc 0}
+unit latch_nfet_064 nfet_01v8 {w 0.64 l 0.15 topc 1 botc 0}
+unit latch_pfet_050 pfet_01v8 {w 0.5 l 0.15 topc 0 botc 1}
+unit latch_pfet_100 pfet_01v8 {w 1 l 0.15 topc 0 botc 1}
+unit latch_pfet_168 pfet_01v8 {w 1.68 l 0.15 topc 0 botc 1}
+
+load latch -silent
+
+# Placement, both halves. edge is the channel's bottom (anchor bottom) or top (anchor top).
+# Each device's geometry goes into dev(NAME,...) in the inn half's coordinates.
+
+proc place {name cell x anchor edge} {
+    global channel dev gate_reach
+    lassign $channel($cell) x1 y1 x2 y2
+    set height [expr {$y2 - $y1}]
+    set bottom [expr {$anchor eq "bottom" ? $edge : $edge - $height}]
+    set oy [expr {$bottom - $y1}]
+    foreach side {1 -1} {
+        set ox [expr {$side * $x - ($x1 + $x2) / 2}]
+        box values [iu $ox] [iu $oy] [iu $ox] [iu $oy]
+        getcell $cell child 0 0
+    }
+    set length [expr {$x2 - $x1}]
+    set type [expr {[string match *pfet* $cell] ? "p" : "n"}]
+    set dev($name,inner) [expr {$x - $length / 2 - 0.145}]
+    set dev($name,outer) [expr {$x + $length / 2 + 0.145}]
+    set dev($name,bottom) $bottom
+    set dev($name,top) [expr {$bottom + $height}]
+    if {$type eq "p" || $cell in {latch_tail latch_input latch_cancel}} {
+        set dev($name,gate) [expr {$bottom - $gate_reach($type)}]
+    } else {
+        set dev($name,gate) [expr {$bottom + $height + $gate_reach($type)}]
+    }
+    set dev($name,x) $x
+    set dev($name,pad) [expr {max($length, 0.33) / 2 - 0.02}]
+}
+
+place tail latch_tail $x_tail bottom $tail_bottom
+place input latch_input $x_input bottom $row_a
+place cancel latch_cancel $x_cancel bottom $row_a
+
+place regen_n latch_nfet_100 $x_regen top $row_b
+place inverter_n latch_nfet_050 $x_inverter top $row_b
+place nor_n_a latch_nfet_064 $x_nor_a top $row_b
+place nor_n_b latch_nfet_064 $x_nor_b top $row_b
+
+place drain_charge latch_pfet_050 $x_drain_charge bottom $row_c
+place output_charge latch_pfet_050 $x_output_charge bottom $row_c
+place regen_p latch_pfet_100 $x_regen bottom $row_c
+place inverter_p latch_pfet_100 $x_inverter bottom $row_c
+place nor_p_a latch_pfet_168 $x_nor_a bottom $row_c
+place nor_p_b latch_pfet_168 $x_nor_b bottom $row_c
+
+proc gate_pad {name} {
+    global dev
+    return [list [expr {$dev($name,x) - $dev($name,pad)}] [expr {$dev($name,gate) - 0.115}] \
+        [expr {$dev($name,x) + $dev($name,pad)}] [expr {$dev($name,gate) + 0.115}]]
+}
+
+# Taps: the strips of diffusion and local interconnect run the full width, and the vss rail's
+# metal1 breaks where clk and the drains pass up through it
+
+proc tap_strip {diffusion contact y} {
+    global half_width
+    draw $diffusion -$half_width [expr {$y - 0.25}] $half_width [expr {$y + 0.25}]
+    draw $contact [expr {0.15 - $half_width}] [expr {$y - 0.085}] [expr {$half_width - 0.15}] [expr {$y + 0.085}]
+    draw locali [expr {0.05 - $half_width}] [expr {$y - 0.165}] [expr {$half_width - 0.05}] [expr {$y + 0.165}]
+}
+
+proc rail {x1 x2 y} {
+    draw metal1 $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    draw mcon [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
+}
+
+tap_strip psd psc $vss_y
+set rail_gap [expr {$dev(input,outer) - 0.30}]
+set rail_end [expr {$half_width - 0.05}]
+foreach side {1 -1} {
+    rail [expr {$side * 0.30}] [expr {$side * $rail_gap}] $vss_y
+    rail [expr {$side * ($rail_gap + 0.60)}] [expr {$side * $rail_end}] $vss_y
+}
+
+draw nwell -$edge [expr {$row_c - 0.50}] $edge [expr {$vdd_y + 0.45}]
+tap_strip nsd nsc $vdd_y
+rail -$rail_end $rail_end $vdd_y
+
+set vss_bottom [expr {$vss_y - 0.165}]
+set vdd_bottom [expr {$vdd_y - 0.165}]
+
+# Row A: gates, tail, inputs and the cancel devices' shorts
+
+draw metal1 {*}[lreplace [gate_pad tail] 0 0 [expr {-$x_tail - $dev(tail,pad)}]]
+foreach side {1 -1} {
+    lassign [gate_pad input] x1 y1
+    lassign [gate_pad cancel] - - x2 y2
+    draw metal1 [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
+}
+
+both metal1 [expr {$dev(tail,inner) - 0.115}] $dev(tail,top) [expr {$dev(tail,inner) + 0.115}] $vss_bottom
+both metal1 $dev(tail,outer) 2.05 $dev(input,inner) 2.35
+both metal1 [expr {$dev(input,outer) - 0.115}] $dev(input,top) [expr {$dev(input,outer) + 0.115}] $dev(regen_n,bottom)
+
+set short_top [expr {$dev(cancel,top) + 0.45}]
+foreach x [list $dev(cancel,inner) $dev(cancel,outer)] {
+    both metal1 [expr {$x - 0.115}] $dev(cancel,top) [expr {$x + 0.115}] $short_top
+}
+both metal1 [expr {$dev(cancel,inner) - 0.115}] [expr {$short_top - 0.25}] \
+    [expr {$dev(cancel,outer) + 0.115}] $short_top
+
+# tail halves joined across the axis
+foreach side {1 -1} {
+    via1 [expr {$side * $dev(tail,outer)}] $tail_track_y
+}
+metal2_run -$dev(tail,outer) $dev(tail,outer) $tail_track_y
+
+# each input's drain across to the cancel device on the far side
+foreach {side net} {1 drain_p -1 drain_n} {
+    set y [dict get $drain_track_y $net]
+    set near [expr {-$side * $dev(input,outer)}]
+    set far [expr {$side * $dev(cancel,inner)}]
+    via1 $near $y
+    via1 $far $y
+    metal2_run $near $far $y
+}
+
+# clk from the tail's gates straight up the axis to the precharge gates
+draw metal1 -0.115 $dev(tail,gate) 0.115 $dev(drain_charge,gate)
+lassign [gate_pad output_charge] - y1 x2 y2
+draw metal1 -$x2 $y1 $x2 $y2
+
+# Rows B and C: supplies, gate lines and local joins
+
+foreach name {inverter_n nor_n_a} {
+    both metal1 [expr {$dev($name,inner) - 0.115}] $vss_bottom [expr {$dev($name,inner) + 0.115}] $dev($name,bottom)
+}
+both metal1 [expr {$dev(nor_n_b,outer) - 0.115}] $vss_bottom [expr {$dev(nor_n_b,outer) + 0.115}] $dev(nor_n_b,bottom)
+
+foreach name {drain_charge regen_p inverter_p nor_p_a} {
+    both metal1 [expr {$dev($name,inner) - 0.115}] $dev($name,top) [expr {$dev($name,inner) + 0.115}] $vdd_bottom
+}
+both metal1 [expr {$dev(output_charge,outer) - 0.115}] $dev(output_charge,top) \
+    [expr {$dev(output_charge,outer) + 0.115}] $vdd_bottom
+
+foreach {lower upper} {regen_n regen_p inverter_n inverter_p nor_n_a nor_p_a nor_n_b nor_p_b} {
+    lassign [gate_pad $lower] x1 y1
+    lassign [gate_pad $upper] - - x2 y2
+    both metal1 $x1 $y1 $x2 $y2
+}
+
+set nor_n_middle [expr {$dev(nor_n_a,top) - 0.32}]
+both metal1 $dev(nor_n_a,outer) [expr {$nor_n_middle - 0.16}] $dev(nor_n_b,inner) [expr {$nor_n_middle + 0.16}]
+both metal1 $dev(nor_p_a,outer) 6.90 $dev(nor_p_b,inner) 7.22
+
+# regeneration drains and the output precharge, then across to the far gate line
+
+foreach side {1 -1} {
+    set link [expr {$side * $regen_link_x}]
+    set drain [expr {$side * $dev(regen_n,outer)}]
+    set lower [expr {$dev(regen_n,top) - 0.50}]
+    via1 $drain $lower
+    metal2_run $drain [expr {$link + $side * 0.10}] $lower
+    metal2_rise $link $lower $charge_track_y
+    via1 $drain $charge_track_y
+    via1 [expr {$side * $dev(output_charge,inner)}] $charge_track_y
+    metal2_run [expr {$side * $dev(output_charge,inner)}] [expr {$link + $side * 0.10}] $charge_track_y
+}
+foreach {side y} [list 1 $reset_b_track_y -1 $set_b_track_y] {
+    set near [expr {$side * $x_inverter}]
+    set far [expr {-$side * $x_regen}]
+    via1 $near $y
+    via1 $far $y
+    metal2_run $near $far $y
+}
+
+# inverter outputs to the first gate of their NOR
+
+foreach side {1 -1} {
+    set link [expr {$side * $inverter_link_x}]
+    set drain [expr {$side * $dev(inverter_n,outer)}]
+    set lower [expr {$dev(inverter_n,top) - 0.25}]
+    via1 $drain $lower
+    metal2_run $drain [expr {$link + $side * 0.10}] $lower
+    metal2_rise $link $lower $charge_track_y
+    via1 $drain $charge_track_y
+    metal2_run $drain [expr {$link + $side * 0.10}] $charge_track_y
+    via1 [expr {$side * $x_nor_a}] $set_b_track_y
+    metal2_run $link [expr {$side * $x_nor_a}] $set_b_track_y
+}
+
+# NOR outputs: up to metal3 over row C, across the axis and down outside the block to the far
+# NOR's second gate line. A leg at the gate line itself would cross the other output's track.
+
+foreach {side net} {1 q -1 qb} {
+    set y [dict get $output_track_y $net]
+    set link [expr {$side * $output_link_x}]
+    set drain [expr {$side * $dev(nor_p_b,outer)}]
+    set leg [expr {-$side * $output_leg_x}]
+    set gate [expr {-$side * $x_nor_b}]
+    via1 $link $nor_n_middle
+    metal2_rise $link $nor_n_middle $y
+    via1 $drain $y
+    metal2_run $link $drain $y
+    via2 $link $y
+    metal3_run $link $leg $y
+    metal3_rise $leg $reset_b_track_y $y
+    via2 $leg $reset_b_track_y
+    metal2_run $leg $gate $reset_b_track_y
+    via1 $gate $reset_b_track_y
+    set port($net) [list metal3 [list -1.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]]]
+}
+
+# drain precharge, stacked vias down to metal3 and onto its drain's track in row A
+
+foreach {side net} {1 drain_n -1 drain_p} {
+    set x [expr {$side * $dev(drain_charge,outer)}]
+    set y [dict get $drain_track_y $net]
+    via1 $x $charge_track_y
+    via2 $x $charge_track_y
+    metal3_rise $x $y $charge_track_y
+    via2 $x $y
+}
+
+# Ports, in the schematic's order
+
+lassign [gate_pad input] x1 y1 - y2
+lassign [gate_pad cancel] - - x2
+set port(inp) [list metal1 [list -$x2 $y1 -$x1 $y2]]
+set port(inn) [list metal1 [list $x1 $y1 $x2 $y2]]
+set port(clk) [list metal1 [list -0.115 [expr {$dev(tail,gate) - 0.115}] 0.115 [expr {$dev(tail,gate) + 0.115}]]]
+set port(vdd) [list metal1 [list -1.0 [expr {$vdd_y - 0.165}] 1.0 [expr {$vdd_y + 0.165}]]]
+set port(vss) [list metal1 [list 0.30 [expr {$vss_y - 0.165}] $rail_gap [expr {$vss_y + 0.165}]]]
+
+foreach name {inp inn clk q qb vdd vss} {
+    lassign $port($name) layer bounds
+    box values {*}[lmap value $bounds {iu $value}]
+    label $name c $layer
+    port make
+}
+
+# Output
+
+select top cell
+save latch
+gds write ../latch.gds
+quit -noprompt
