@@ -135,8 +135,8 @@ unit latch_pfet_168 pfet_01v8 {w 1.68 l 0.15 topc 0 botc 1}
 
 load latch -silent
 
-# Placement, both halves. edge is the channel's bottom (anchor bottom) or top (anchor top).
-# Each device's geometry goes into dev(NAME,...) in the inn half's coordinates.
+# Placement, both halves at once. The channel's bottom or top edge is placed at edge, and
+# the device's stripes, edges and gate pad go into dev(NAME,...) in the inn half's coordinates.
 
 proc place {name cell x anchor edge} {
     global channel dev gate_reach
@@ -197,6 +197,7 @@ proc tap_strip {diffusion contact y} {
 }
 
 proc rail {x1 x2 y} {
+    lassign [lsort -real [list $x1 $x2]] x1 x2
     draw metal1 $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
     draw mcon [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
 }
@@ -278,7 +279,7 @@ foreach {lower upper} {regen_n regen_p inverter_n inverter_p nor_n_a nor_p_a nor
 
 set nor_n_middle [expr {$dev(nor_n_a,top) - 0.32}]
 both metal1 $dev(nor_n_a,outer) [expr {$nor_n_middle - 0.16}] $dev(nor_n_b,inner) [expr {$nor_n_middle + 0.16}]
-both metal1 $dev(nor_p_a,outer) 6.90 $dev(nor_p_b,inner) 7.22
+both metal1 $dev(nor_p_a,outer) [expr {$row_c + 0.60}] $dev(nor_p_b,inner) [expr {$row_c + 0.92}]
 
 # regeneration drains and the output precharge, then across to the far gate line
 
@@ -330,8 +331,8 @@ foreach {side net} {1 q -1 qb} {
     via1 $drain $y
     metal2_run $link $drain $y
     via2 $link $y
-    metal3_run $link $leg $y
-    metal3_rise $leg $reset_b_track_y $y
+    metal3_run $link [expr {$leg - $side * 0.15}] $y
+    metal3_rise $leg $reset_b_track_y [expr {$y + 0.15}]
     via2 $leg $reset_b_track_y
     metal2_run $leg $gate $reset_b_track_y
     via1 $gate $reset_b_track_y
