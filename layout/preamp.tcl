@@ -38,15 +38,12 @@ array set track {
 }
 set track_half 0.20
 
-# Magic extracts a snake about 4.29 - 0.13 nx um shorter than nx segments of length l, so each
-# segment is lengthened to bring the extracted length onto the schematic's l.
-proc segment {total count} {
-    return [expr {round(($total + 4.29 - 0.13 * $count) / $count * 200) / 200.0}]
-}
+# Segment lengths come from the extraction, which reads a snake 2.85 um shorter than its drawn
+# segments at 7 of them and 1.37 um longer at 26, so that both land on the schematic's l
 set load_count 7
-set load_length [segment 112 $load_count]
+set load_length 16.405
 set bias_count 26
-set bias_length [segment 430 $bias_count]
+set bias_length 16.485
 
 # Drawing helpers
 
