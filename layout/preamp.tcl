@@ -2,7 +2,7 @@
 
 # Floorplan, bottom to top, mirrored about x = 0 except for the bias parts on the right
 #   vss rail over a substrate tap
-#   tail row: one 14-finger device, pairs sharing a drain  M N N D M M N  (D = bias diodes)
+#   tail row: one 14-finger device, pairs sharing a drain, m n n d m m n (d for the bias diodes)
 #   tracks t1 to t8: vss, bias, tailn, tailm (two landing levels), outp, outn, tailn
 #   input row: dummy, 16 fingers of W 4, dummy; gates up
 #   substrate tap, gate tracks g1 to g4: nsp, inp, inn, nsn
@@ -210,7 +210,7 @@ for {set i 0} {$i < 16} {incr i} {
 }
 
 set track_end [expr {[finger_x 15] + 0.90}]
-foreach name {outp outn tailn_in} {
+foreach name {outp outn} {
     track_line $name -$track_end $track_end
 }
 track_line tailn_in -21.70 21.70
@@ -256,7 +256,7 @@ foreach x [list [expr {-0.5 * $strip_pitch}] [expr {0.5 * $strip_pitch}]] {
     draw metal1 [expr {$x - 0.175}] $resistor_top [expr {$x + 0.175}] $vdd_bottom
 }
 
-# Dummy strips, which bring their own contacts, are shorted on metal1 from end to end and held at vdd
+# Dummy strips bring their own contacts. They are shorted on metal1 end to end and held at vdd.
 foreach x [concat $dummy_x [lmap x $dummy_x {expr {-$x}}]] {
     draw metal1 [expr {$x - 0.175}] $resistor_y [expr {$x + 0.175}] $vdd_bottom
 }
@@ -269,7 +269,7 @@ foreach {net sign} {outp 1 outn -1} {
     set x [expr {$sign * $out_x}]
     resistor_terminal $x $resistor_y [expr {$resistor_y + $contact}]
     via1_at $x [expr {$resistor_y + 0.50}]
-    draw metal2 [expr {$x - 0.25}] [expr {$resistor_y + 0.25}] [expr {$x + 0.25}] [expr {$climb_top}]
+    draw metal2 [expr {$x - 0.25}] [expr {$resistor_y + 0.25}] [expr {$x + 0.25}] $climb_top
     via2_at $x [expr {$climb_top - 0.25}]
     via2_at $x $track($net)
     draw metal3 [expr {$x - 0.25}] $climb_bottom [expr {$x + 0.25}] $climb_top
@@ -306,13 +306,13 @@ draw metal2 30.80 [expr {$cut_y + 1.85}] 31.20 [expr {($vdd_bottom + $vdd_top) /
 via1_at 31.00 [expr {($vdd_bottom + $vdd_top) / 2}]
 
 # clamp source to the tap over the input row and to its own ring
-set bias_route [expr {$resistor_y - 0.50}]
 draw metal1 [finger_x 16] [expr {$tap_y - 0.25}] [expr {$clamp_x - 0.28}] [expr {$tap_y + 0.25}]
 draw metal1 [expr {$clamp_x - 0.80}] [expr {$tap_y + 0.25}] [expr {$clamp_x - 0.28}] [expr {$clamp_y + 1.00}]
 draw mcon [expr {$clamp_x - 0.635}] [expr {$clamp_y + 0.755}] [expr {$clamp_x - 0.465}] [expr {$clamp_y + 0.925}]
 stripe [expr {$clamp_x - 0.395}] [expr {$clamp_y + 0.30}] [expr {$tap_y + 0.25}]
 
 # clamp drain up to the bias route from the resistor, and down on metal3 to the bias track
+set bias_route [expr {$resistor_y - 0.50}]
 set drain_x [expr {$clamp_x + 0.395}]
 stripe $drain_x [expr {$clamp_y + 0.30}] [expr {$bias_route + 0.30}]
 draw metal1 [expr {$bias_left - 0.175}] $bias_route [expr {$drain_x + 0.115}] [expr {$bias_route + 0.30}]
