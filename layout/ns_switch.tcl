@@ -78,12 +78,14 @@ proc device {cell kind parameters} {
     save $cell
 }
 
-# The clamps keep contacts on both ends of the gate, because the generator widens a 0.42 um
-# device to about 0.6 um when one end is left out.
-device ns_switch_outer_p pfet_01v8_lvt {w 4 l 0.7 nf 2 botc 0}
-device ns_switch_inner_p pfet_01v8_lvt {w 2 l 0.35 nf 4 topc 0}
+# Strips on and beside mid carry metal1 only where a wire lands (viasrc, viadrn), so that the
+# long strip edges next to mid couple through local interconnect alone. The clamps keep
+# contacts on both ends of the gate, because the generator widens a 0.42 um device to about
+# 0.6 um when one end is left out.
+device ns_switch_outer_p pfet_01v8_lvt {w 4 l 0.7 nf 2 botc 0 viasrc +10 viadrn -40}
+device ns_switch_inner_p pfet_01v8_lvt {w 2 l 0.35 nf 4 topc 0 viasrc -30 viadrn -30}
 device ns_switch_clamp_p pfet_01v8_lvt {w 0.42 l 0.35 nf 1}
-device ns_switch_series_n nfet_01v8_lvt {w 1 l 0.15 nf 2}
+device ns_switch_series_n nfet_01v8_lvt {w 1 l 0.15 nf 2 viasrc 40}
 device ns_switch_clamp_n nfet_01v8_lvt {w 0.42 l 0.15 nf 1}
 device ns_switch_clear_n nfet_01v8_lvt {w 0.84 l 0.15 nf 2}
 
@@ -149,9 +151,9 @@ draw metal1 0.075 [expr {$y_clamp_n + 0.37}] 0.365 [expr {$y_clamp_n + 0.66}]
 
 # mid
 
-draw metal1 -0.115 [expr {$y_inner + 1.18}] 0.115 [expr {$y_outer - 2.18}]
+draw metal1 -0.115 [expr {$y_inner + 1.0}] 0.115 [expr {$y_outer - 1.9}]
 set spine {}
-foreach y [list [expr {$y_inner - 0.37}] $y_clamp_p $y_series_n $y_clamp_n] {
+foreach y [list [expr {$y_inner + 0.70}] $y_clamp_p $y_series_n $y_clamp_n] {
     via_y 0 $y
     lappend spine $y
 }
@@ -170,7 +172,7 @@ via_x $x_top $y_series_n
 
 # ns: the three xop2 and xrp strips, the series NMOS and the clear NMOS
 
-set y [expr {$y_inner + 0.73}]
+set y [expr {$y_inner + 1.15}]
 foreach x [list -0.64 0.64 1.92 $x_ns] {
     via_x $x $y
 }
@@ -180,11 +182,11 @@ foreach x [list 0.48 1.52 $x_ns] {
     via_x $x $y
 }
 draw metal2 0.32 [expr {$y - 0.13}] [expr {$x_ns + 0.16}] [expr {$y + 0.13}]
-draw metal1 [expr {$x_ns - 0.13}] [expr {$y - 0.16}] [expr {$x_ns + 0.13}] [expr {$y_inner + 0.89}]
+draw metal1 [expr {$x_ns - 0.13}] [expr {$y - 0.16}] [expr {$x_ns + 0.13}] [expr {$y_inner + 1.31}]
 
 # vcm: clear PMOS, both clamps and the clear NMOS; the NMOS clamp's stub crosses the centre
 
-foreach {y xs} [list [expr {$y_inner - 0.37}] {1.28} $y_clamp_p {0.64} \
+foreach {y xs} [list [expr {$y_inner + 0.70}] {1.28} $y_clamp_p {0.64} \
         [expr {$y_series_n - 0.25}] {1.04 2.00} $y_clamp_n {0.44}] {
     foreach x [concat $xs $x_vcm] {
         via_x $x $y
@@ -192,7 +194,7 @@ foreach {y xs} [list [expr {$y_inner - 0.37}] {1.28} $y_clamp_p {0.64} \
     set x2 [expr {$y == $y_clamp_n ? $x_centre : $x_vcm + 0.16}]
     draw metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
 }
-draw metal1 [expr {$x_vcm - 0.13}] [expr {$y_clamp_n - 0.16}] [expr {$x_vcm + 0.13}] [expr {$y_inner - 0.21}]
+draw metal1 [expr {$x_vcm - 0.13}] [expr {$y_clamp_n - 0.16}] [expr {$x_vcm + 0.13}] [expr {$y_inner + 0.86}]
 
 # share_b: xop1 contacts out along the top, the NMOS clamp's lower contact across the centre
 
