@@ -70,6 +70,10 @@ xarray top_p top_n topl_p topl_n ns_p ns_n
 
 xswitch top_p top_n ns_p ns_n vcm share share_b clr clr_b vdd 0 ns_switch
 
+* AC probes on the T-switches' middle nodes, no current in the transient
+iprobemp 0 xswitch.xp.mid dc 0 ac 1
+iprobemn 0 xswitch.xn.mid dc 0 ac 0
+
 * comparator as the load of top and ns, latch held in reset as in the share cycle
 xclkoff vdd 0 0 vdd vdd latch_clk sky130_fd_sc_hd__inv_1
 xload top_p top_n ns_p ns_n latch_clk load_q load_qb 0 vdd 0 comparator
@@ -88,7 +92,7 @@ xgain gmp gmn gnp gnn latch_clk gain_q gain_qb 0 vdd 0 comparator
 .control
 set num_threads=1
 option reltol=1e-5
-save top_p top_n ns_p ns_n xgain.outp xgain.outn
+save top_p top_n ns_p ns_n xgain.outp xgain.outn xswitch.xp.mid xswitch.xn.mid
 tran 0.1n 1900n
 
 * residues just before each share, C_NS while top is held at reset
@@ -155,5 +159,16 @@ print mid_share
 let g_loop = g / (1 + g * $coupling_value)
 let loop_pole = abs(b - g_loop * a)
 print g_loop loop_pole
+
+* capacitance of each middle node, clamped to vcm, from 1 A of AC current into it
+ac lin 1 10meg 10meg
+let cap_p = 1e15 * imag(1 / v(xswitch.xp.mid)) / (2 * pi * 10e6)
+set cap_p_text = "$&cap_p"
+alter iprobemp acmag=0
+alter iprobemn acmag=1
+ac lin 1 10meg 10meg
+let mid_p_ff = $cap_p_text
+let mid_n_ff = 1e15 * imag(1 / v(xswitch.xn.mid)) / (2 * pi * 10e6)
+print mid_p_ff mid_n_ff
 .endc
 .end
