@@ -55,15 +55,20 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 
-# Pictures in doc/: cdac_array.png is drawn by scripts/layout_png.py from the built GDS, and
-# spectrum.png and share.png by scripts/plots.tcl from a model and adc run at typical
-plots: rtl model doc/cdac_array.png
+# Pictures in doc/: cdac_array.png and blocks.png (preamp, latch and ns_switch) are drawn by
+# scripts/layout_png.py from the built GDS, and spectrum.png and share.png by scripts/plots.tcl
+# from a model and adc run at typical
+plots: rtl model doc/cdac_array.png doc/blocks.png
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
 	signoff sim signoff/noosar.toml model adc --corner typical -j 2 --out build/plots/run
 	tclsh scripts/plots.tcl build/plots/run/spec doc
 
 doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $< $@
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $@ $<
+
+BLOCKS_GDS := build/layout/preamp.gds build/layout/latch.gds build/layout/ns_switch.gds
+doc/blocks.png: $(BLOCKS_GDS) scripts/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $@ $(BLOCKS_GDS)
 
 # Eight levels at typical, codes and their errors
 # The supply is pinned at its typical 1.8 V, so the row held at 1.62 V adds no second run.

@@ -109,10 +109,51 @@ proc model_params::offset {folder header netlist} {
     return [dict create offset [expr {[dict get $values offset_mv] * 1e-3}]]
 }
 
+# Paths of the preamp's two load resistors below its instance, as ngspice names their noise
+# The extraction renumbers devices, so each load is found as the one res_high_po from vdd to its
+# output. The kit's fixed-width resistors wrap sky130_fd_pr__res_high_po as x0.
+proc model_params::load_paths {text} {
+    regsub -all {\n\+} $text { } text
+    if {![regexp -nocase {\n\.subckt\s+preamp\s[^\n]*\n(.*?)\n\.ends} \n$text -> body]} {
+        error "the cells hold no preamp"
+    }
+    set paths {}
+    foreach output {outp outn} {
+        set found {}
+        foreach line [split $body \n] {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            if {[llength $words] < 5 || ![string match x* [lindex $words 0]]} {
+                continue
+            }
+            lassign $words name first second substrate model
+            if {![string match sky130_fd_pr__res_high_po* $model]} {
+                continue
+            }
+            if {[lsort [list $first $second]] eq [lsort [list vdd $output]]} {
+                lappend found [list $name $model]
+            }
+        }
+        if {[llength $found] != 1} {
+            error "expected one res_high_po from vdd to $output in the preamp, found [llength $found]"
+        }
+        lassign [lindex $found 0] name model
+        if {$model eq "sky130_fd_pr__res_high_po"} {
+            lappend paths $name
+        } elseif {[regexp {^sky130_fd_pr__res_high_po_\d+p\d+$} $model]} {
+            lappend paths $name.x0
+        } else {
+            error "the load on $output is a $model, which has no known noise source"
+        }
+    }
+    return $paths
+}
+
 # Comparator input noise, an estimate from .noise of the preamp
 proc model_params::noise {folder header netlist} {
+    lassign [load_paths [deck::read_file $netlist]] path_p path_n
+    set edits [list {xpreamp\.xloadp\.} "xpreamp.$path_p." {xpreamp\.xloadn\.} "xpreamp.$path_n."]
     set values [simulate $folder comparator_noise \
-        [deck "model: comparator noise" $header $netlist benches/comparator_noise.sp] \
+        [deck "model: comparator noise" $header $netlist benches/comparator_noise.sp $edits] \
         {noise_mv preamp_gain load_noise_p load_noise_n}]
     positive $values {noise_mv preamp_gain} comparator_noise
     if {[dict get $values load_noise_p] <= 0 || [dict get $values load_noise_n] <= 0} {

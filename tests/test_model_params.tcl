@@ -1,4 +1,4 @@
-# Tests of the MIM matching line that the model bench's record adds to its block decks
+# Tests of the model bench's MIM matching line and of its search for the preamp's loads
 package require tcltest
 namespace import tcltest::*
 
@@ -57,6 +57,51 @@ test garbled-constant {a matching constant that is no number fails} -body {
 test negative-constant {a negative matching constant fails} -body {
     model_params::mim_line [header [file join $root tests cases mim_models_capacitors.spice]] -2.8
 } -returnCodes error -result {MIM matching constant must be a positive number in %um, got '-2.8'}
+
+# Preamp loads, as written in the schematic and as the extraction renumbers them
+set schematic_preamp {
+.subckt preamp inp inn nsp nsn outp outn en_b vdd vss
+xrbias bias_top bias vss sky130_fd_pr__res_high_po w=0.35 l=430
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=112
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=112
+.ends preamp
+}
+set extracted_preamp {
+.subckt latch inp inn clk q qb vdd vss
+X1 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=5
+.ends latch
+.subckt preamp inp inn nsp nsn outp outn en_b vdd vss
+X20 outn vdd vss sky130_fd_pr__res_high_po_0p35
++ l=111.985
+X8 vdd vdd vss sky130_fd_pr__res_high_po_0p35 l=12.24
+X5 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=111.985
+C3 outp outn 4.35f
+.ends
+}
+
+test loads-schematic {the schematic's loads keep their names} -body {
+    model_params::load_paths $schematic_preamp
+} -result {xloadp xloadn}
+
+test loads-extracted {renumbered loads in either order, wrapped by the kit's fixed-width model} -body {
+    model_params::load_paths $extracted_preamp
+} -result {x5.x0 x20.x0}
+
+test loads-no-preamp {cells without a preamp fail} -body {
+    model_params::load_paths [string map {preamp amp} $schematic_preamp]
+} -returnCodes error -match glob -result {*no preamp*}
+
+test loads-missing {a preamp with one load missing fails} -body {
+    model_params::load_paths [string map {{xloadn vdd outn} {xloadn vdd other}} $schematic_preamp]
+} -returnCodes error -match glob -result {*to outn*found 0*}
+
+test loads-doubled {two loads on one output fail} -body {
+    model_params::load_paths [string map {{xloadn vdd outn} {xloadn vdd outp}} $schematic_preamp]
+} -returnCodes error -match glob -result {*to outp*found 2*}
+
+test loads-other-model {a load of another resistor model fails} -body {
+    model_params::load_paths [string map {{outn vss sky130_fd_pr__res_high_po} {outn vss sky130_fd_pr__res_high_poly}} $schematic_preamp]
+} -returnCodes error -match glob -result {*outn*no known noise source*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
