@@ -242,6 +242,8 @@ part stands in ``signoff/pending``.
      - cosmetic
      - Budget 7 fF a side (m = 0.003) and print m from the coefficients fit.
      - The coefficients bench prints mid_share = 1 - a - b from its fit (-0.0034 at typical on the
-       schematic switch, so charge injection and coupling outweigh the middle node there). The run
-       that holds the 7 fF is the coefficients bench on the drawn and extracted ns_switch, which
-       comes with the drawn comparator and C_NS switch and stands in signoff/pending.
+       schematic switch, so charge injection and coupling outweigh the middle node there). It also
+       prints the capacitance of each middle node from an AC current into it with share low
+       (mid_p_ff and mid_n_ff). On the drawn and extracted ns_switch that is 6.55 fF a side at
+       typical against 5.32 fF on the schematic (``signoff sim signoff/noosar.toml coefficients
+       --corner typical --samples 0``), after the layout came down from 7.80 fF (doc/failures.md).

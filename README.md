@@ -41,10 +41,10 @@ blocks goes through a sky130_fd_sc_hd cell.
 | sampler | cells/sampler.spice | 22 bottom-plate TGs, top reset to VREF, topl reset to VCM, all LVT |
 | cdac_array | cells/cdac_array.spice, layout/cdac_array.tcl | both sides of the split array with C_NS (32 units and a trim unit), drawn in Magic |
 | cdac_driver | cells/cdac_driver.spice | 22 tri-state inverters from VREF with LVT pull-ups |
-| ns_switch | cells/ns_switch.spice | T-switch from top to C_NS with a clamped middle node, and the C_NS clear switch |
-| preamp | cells/preamp.spice | main and ns NMOS pairs into shared res_high_po loads, resistor-defined bias |
-| latch | cells/latch.spice | StrongARM latch with kickback cancellation and a set-reset hold |
-| comparator | cells/comparator.spice | preamp and latch with estimated wire loads |
+| ns_switch | cells/ns_switch.spice, layout/ns_switch.tcl | T-switch from top to C_NS with a clamped middle node, and the C_NS clear switch, drawn in Magic |
+| preamp | cells/preamp.spice, layout/preamp.tcl | main and ns NMOS pairs into shared res_high_po loads, resistor-defined bias, drawn in Magic |
+| latch | cells/latch.spice, layout/latch.tcl | StrongARM latch with kickback cancellation and a set-reset hold, drawn in Magic |
+| comparator | cells/comparator.spice | preamp and latch with estimated runs between them |
 | adc_core | cells/adc_core.spice | the analog core with its kit-cell interface and estimated wire loads between blocks |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencer, SAR register and output register |
 
@@ -193,19 +193,32 @@ antenna check at the end of routing.
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches
 at the three corners and the 30-sample mismatch runs, holds every figure to the specification's
-limits, and plants the faults under tests/faults/ in a copy of the tree. There are two
-configurations. signoff/noosar.toml judges the whole design against signoff/noosar.limits.toml,
-and signoff/cdac_array.toml judges the drawn array alone (DRC, LVS and its NTF zero) against
-signoff/cdac_array.limits.toml. Both limits files are locked copies that are never edited here.
+limits, and plants the faults under tests/faults/ in a copy of the tree. There are four
+configurations. signoff/noosar.toml judges the whole design against signoff/noosar.limits.toml.
+Each drawn block is also judged alone, with DRC, LVS and one row on its extraction:
+signoff/cdac_array.toml the array (its NTF zero), signoff/comparator.toml the preamp and latch
+(resolve time, benches/comparator_drawn.sp) and signoff/ns_switch.toml the C_NS switch with the
+array and the comparator as its loads (droop, benches/droop_drawn.sp). The limits files are
+locked copies that are never edited here.
+
+The comparator and droop benches of noosar.toml take the LSB at the top nodes from a lane of
+every block that loads top, the undrawn sampler included. A configuration of kind analog holds a
+row only on drawn blocks, so the two block configurations run the same circuit and measurements
+(benches/comparator_circuit.spice, comparator_measure.spice, droop_circuit.spice and
+droop_measure.spice) with the attenuation fixed at 0.88, below the lowest that the lane gives at
+any corner. The half-LSB input is then smaller and the droop in LSB larger than in noosar.toml.
 
 | Planted fault (tests/faults/) | Slip | Caught by |
 |---|---|---|
-| ns_pair_swapped | the preamp's ns pair wired with its inputs swapped | residual_pole (coefficients) |
+| ns_pair_swapped | the preamp's ns inputs swapped where the comparator wires them | residual_pole (coefficients) |
 | ns_clear_inverted | the C_NS clear line inverted in adc_core | shaping |
 | bridge_three_units | the bridge drawn as three units | sndr (the model's weights from the extraction) |
 | msb_unit_on_bit8 | one MSB unit strapped to bit 8 in the layout | LVS of cdac_array.toml |
+| ns_finger_on_wrong_load | one finger of the preamp's ns pair drawn with its drain on the wrong load | LVS of comparator.toml |
+| mid_strapped_to_ns | the P side's T-switch middle node strapped to ns_p in the layout | LVS of ns_switch.toml |
 | share_armed_early | the share cycle decoded one cycle early in sar_ctrl | logic_bench |
 | reset_sync_without_en | the reset synchroniser cleared by rst_n alone, so power-down freezes the sequencer | logic_bench |
+
 Only a run whose last line is SIGNOFF PASS is signed off.
 
 The Makefile exports MALLOC_PERTURB_=165 to every command it runs. ngspice 45's d_cosim compares
@@ -223,11 +236,11 @@ These commands build and check everything on a fresh machine:
 |---|---|
 | `make rtl` | compiles sar_ctrl for d_cosim and writes its sky130_fd_sc_hd netlist |
 | `make model` | compiles the real-number model around sar_ctrl (build/model/model_run.vvp) |
-| `make layout` | draws the CDAC array in Magic into build/layout/cdac_array.gds |
+| `make layout` | draws the CDAC array, the preamp, the latch and the C_NS switch in Magic into build/layout/ |
 | `make sim` | builds the logic, the model and the layout, converts the eight test levels at typical on transistors, and ends with a table of each level, its code and its error, and the worst error |
 | `make unit` | runs the project's own tests of its measurement scripts |
-| `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml and cdac_array.toml), and prints `signoff/pending` |
-| `make plots` | draws doc/cdac_array.png from the GDS with KLayout's Python module (`$PYTHON_EXE`), and doc/spectrum.png and doc/share.png with gnuplot from a model and adc run at typical |
+| `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml, cdac_array.toml, comparator.toml and ns_switch.toml), and prints `signoff/pending` |
+| `make plots` | draws doc/cdac_array.png and doc/blocks.png from the GDS with KLayout's Python module (`$PYTHON_EXE`), and doc/spectrum.png and doc/share.png with gnuplot from a model and adc run at typical |
 | `make mismatch`, `make crossings`, `make overrange`, `make mimmatch` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
 
 `.ci/run` installs the Debian packages it uses, checks that the tools below are present, and calls
@@ -237,7 +250,7 @@ The tools are those of the machine image: ngspice 45 (with d_cosim), Icarus Veri
 read_slang, Magic, OpenROAD, tclsh 8.6 with tcllib (math::fourier for the spectra), make, the
 sky130A PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` for the flow bench.
 `make plots` also needs gnuplot, which it installs from Debian's packages where it is missing. The flow's own `make lvs` is not run,
-because it fails as installed. LVS of the drawn array is made by signoff with Magic and Netgen.
+because it fails as installed. LVS of the drawn blocks is made by signoff with Magic and Netgen.
 
 ### Run times
 
@@ -258,7 +271,7 @@ signoff/noosar.toml leaves at least twice the time it took there.
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl, its timing constraints and its d_cosim wrapper |
 | model/ | the real-number model of the analog core and its run harness |
-| layout/ | the Magic script that draws the CDAC array |
+| layout/ | the Magic scripts that draw the CDAC array, the preamp, the latch and the C_NS switch |
 | benches/ | ngspice decks, the power, model and logic command benches, and the logic testbenches |
 | scripts/ | synthesis, the flow script, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
