@@ -11,8 +11,8 @@
 # in each column. The tail is split into two 1 um halves, one each side of the axis, so that
 # the axis needs no device of its own.
 # Three pairs of nets cross the axis: the drains (to the far cancel device), set_b and reset_b
-# (regeneration) and q and qb (the hold). Each pair runs as mirror images at two heights, so
-# the two nets of a pair get equal lengths but different neighbours.
+# (regeneration) and q and qb (the hold). The two nets of a pair swap tracks at the axis, so
+# each has the same length on either track beside the same neighbours.
 
 # Rows, um: the diffusion edge that the row is aligned to
 set row_a 0.70
@@ -33,14 +33,17 @@ set x_nor_b 6.215
 set x_drain_charge 0.565
 set x_output_charge 1.695
 
-# Tracks, um
-set drain_track_y {drain_p 0.95 drain_n 1.45}
+# Tracks, um; a crossing pair's tracks are given as {near far}
+set drain_track_y {1.45 0.95}
 set tail_track_y 2.20
-set set_b_track_y 5.55
-set reset_b_track_y 6.00
+set drain_landing_y 3.80
+set regen_track_y {5.45 5.90}
+set inverter_out_y 5.45
+set hold_leg_y 5.90
 set charge_track_y 6.55
-set output_track_y {q 7.82 qb 7.19}
+set output_track_y {7.19 7.82}
 set output_leg_x 7.10
+set drain_drop_x 2.20
 set regen_link_x 3.35
 set inverter_link_x 4.45
 set output_link_x 5.65
@@ -100,6 +103,31 @@ proc metal3_run {x1 x2 y} {
 
 proc metal3_rise {x y1 y2} {
     draw metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+set rise_half(metal2) 0.10
+set rise_half(metal3) 0.15
+set pad_half(metal2) 0.14
+set pad_half(metal3) 0.165
+
+# A mirror pair that crosses the axis, given by the right-hand net's ends (near > 0 > far).
+# The nets swap tracks at x = 0. The left-hand net bridges on the other layer between vias at
+# -reach and reach, the right-hand one stays on the track layer, so only this Z is not mirrored.
+proc cross_axis {track bridge y_near y_far reach near far} {
+    global rise_half pad_half
+    set h $rise_half($track)
+    set b $rise_half($bridge)
+    ${track}_run $near -$h $y_near
+    ${track}_rise 0 $y_near $y_far
+    ${track}_run $h $far $y_far
+    ${track}_run -$near -$reach $y_near
+    ${track}_run $reach [expr {-$far}] $y_far
+    via2 -$reach $y_near
+    via2 $reach $y_far
+    set w $pad_half($bridge)
+    draw $bridge -$reach [expr {$y_near - $w}] $b [expr {$y_near + $w}]
+    ${bridge}_rise 0 $y_near $y_far
+    draw $bridge -$b [expr {$y_far - $w}] $reach [expr {$y_far + $w}]
 }
 
 # Unit devices, each in its own cell; the channel's extent is kept for placement
@@ -244,14 +272,12 @@ foreach side {1 -1} {
 metal2_run -$dev(tail,outer) $dev(tail,outer) $tail_track_y
 
 # each input's drain across to the cancel device on the far side
-foreach {side net} {1 drain_p -1 drain_n} {
-    set y [dict get $drain_track_y $net]
-    set near [expr {-$side * $dev(input,outer)}]
-    set far [expr {$side * $dev(cancel,inner)}]
-    via1 $near $y
-    via1 $far $y
-    metal2_run $near $far $y
+lassign $drain_track_y near_y far_y
+foreach side {1 -1} {
+    via1 [expr {$side * $dev(input,outer)}] $near_y
+    via1 [expr {-$side * $dev(cancel,inner)}] $far_y
 }
+cross_axis metal2 metal3 $near_y $far_y 0.45 $dev(input,outer) -$dev(cancel,inner)
 
 # clk from the tail's gates straight up the axis to the precharge gates
 draw metal1 -0.115 $dev(tail,gate) 0.115 $dev(drain_charge,gate)
@@ -294,13 +320,12 @@ foreach side {1 -1} {
     via1 [expr {$side * $dev(output_charge,inner)}] $charge_track_y
     metal2_run [expr {$side * $dev(output_charge,inner)}] [expr {$link + $side * 0.10}] $charge_track_y
 }
-foreach {side y} [list 1 $reset_b_track_y -1 $set_b_track_y] {
-    set near [expr {$side * $x_inverter}]
-    set far [expr {-$side * $x_regen}]
-    via1 $near $y
-    via1 $far $y
-    metal2_run $near $far $y
+lassign $regen_track_y near_y far_y
+foreach side {1 -1} {
+    via1 [expr {$side * $x_inverter}] $near_y
+    via1 [expr {-$side * $x_regen}] $far_y
 }
+cross_axis metal2 metal3 $near_y $far_y 0.45 $x_inverter -$x_regen
 
 # inverter outputs to the first gate of their NOR
 
@@ -313,41 +338,47 @@ foreach side {1 -1} {
     metal2_rise $link $lower $charge_track_y
     via1 $drain $charge_track_y
     metal2_run $drain [expr {$link + $side * 0.10}] $charge_track_y
-    via1 [expr {$side * $x_nor_a}] $set_b_track_y
-    metal2_run $link [expr {$side * $x_nor_a}] $set_b_track_y
+    via1 [expr {$side * $x_nor_a}] $inverter_out_y
+    metal2_run $link [expr {$side * $x_nor_a}] $inverter_out_y
 }
 
 # NOR outputs: up to metal3 over row C, across the axis and down outside the block to the far
 # NOR's second gate line. A leg at the gate line itself would cross the other output's track.
 
+lassign $output_track_y near_y far_y
 foreach {side net} {1 q -1 qb} {
-    set y [dict get $output_track_y $net]
     set link [expr {$side * $output_link_x}]
     set drain [expr {$side * $dev(nor_p_b,outer)}]
     set leg [expr {-$side * $output_leg_x}]
     set gate [expr {-$side * $x_nor_b}]
     via1 $link $nor_n_middle
-    metal2_rise $link $nor_n_middle $y
-    via1 $drain $y
-    metal2_run $link $drain $y
-    via2 $link $y
-    metal3_run $link [expr {$leg - $side * 0.15}] $y
-    metal3_rise $leg $reset_b_track_y [expr {$y + 0.15}]
-    via2 $leg $reset_b_track_y
-    metal2_run $leg $gate $reset_b_track_y
-    via1 $gate $reset_b_track_y
-    set port($net) [list metal3 [list -1.0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]]]
+    metal2_rise $link $nor_n_middle $near_y
+    via1 $drain $near_y
+    metal2_run $link $drain $near_y
+    via2 $link $near_y
+    metal3_rise $leg $hold_leg_y [expr {$far_y + 0.15}]
+    via2 $leg $hold_leg_y
+    metal2_run $leg $gate $hold_leg_y
+    via1 $gate $hold_leg_y
+    lassign [lsort -real [list [expr {$side * 2.0}] [expr {$side * 4.0}]]] x1 x2
+    set port($net) [list metal3 [list $x1 [expr {$near_y - 0.15}] $x2 [expr {$near_y + 0.15}]]]
 }
+cross_axis metal3 metal2 $near_y $far_y 0.65 $output_link_x [expr {-$output_leg_x - 0.15}]
 
-# drain precharge, stacked vias down to metal3 and onto its drain's track in row A
+# drain precharge: stacked vias at the device, then metal3 down clear of the crossings and
+# metal2 onto its input's drain above row A
 
-foreach {side net} {1 drain_n -1 drain_p} {
+foreach side {1 -1} {
     set x [expr {$side * $dev(drain_charge,outer)}]
-    set y [dict get $drain_track_y $net]
+    set drop [expr {$side * $drain_drop_x}]
+    set input [expr {$side * $dev(input,outer)}]
     via1 $x $charge_track_y
     via2 $x $charge_track_y
-    metal3_rise $x $y $charge_track_y
-    via2 $x $y
+    metal3_run $x [expr {$drop + $side * 0.15}] $charge_track_y
+    metal3_rise $drop $drain_landing_y $charge_track_y
+    via2 $drop $drain_landing_y
+    metal2_run $drop $input $drain_landing_y
+    via1 $input $drain_landing_y
 }
 
 # Ports, in the schematic's order
