@@ -13,6 +13,9 @@
 # Three pairs of nets cross the axis: the drains (to the far cancel device), set_b and reset_b
 # (regeneration) and q and qb (the hold). The two nets of a pair swap tracks at the axis, so
 # each has the same length on either track beside the same neighbours.
+# clk runs on local interconnect and leaves the crossings' footprint: on metal1 under a
+# crossing it coupled more to the net that stays on metal2, and the regeneration crossing
+# turned that into 0.1 mV of offset.
 
 # Rows, um: the diffusion edge that the row is aligned to
 set row_a 0.70
@@ -34,16 +37,19 @@ set x_drain_charge 0.565
 set x_output_charge 1.695
 
 # Tracks, um; a crossing pair's tracks are given as {near far}
-set drain_track_y {1.45 0.95}
+set drain_track_y {1.53 0.90}
 set tail_track_y 2.20
 set drain_landing_y 3.80
-set regen_track_y {5.45 5.90}
+set regen_track_y {5.37 6.00}
 set inverter_out_y 5.45
 set hold_leg_y 5.90
 set charge_track_y 6.55
-set output_track_y {7.19 7.82}
+set output_track_y {7.30 7.93}
 set output_leg_x 7.10
 set drain_drop_x 2.20
+set drain_drop_top_y 6.65
+set clk_split_y 3.90
+set clk_branch_x 1.60
 set regen_link_x 3.35
 set inverter_link_x 4.45
 set output_link_x 5.65
@@ -113,7 +119,11 @@ set pad_half(metal3) 0.165
 # A mirror pair that crosses the axis, given by the right-hand net's ends (near > 0 > far).
 # The nets swap tracks at x = 0. The left-hand net bridges on the other layer between vias at
 # -reach and reach, the right-hand one stays on the track layer, so only this Z is not mirrored.
-proc cross_axis {track bridge y_near y_far reach near far} {
+# The right-hand net gets dummy via stacks at the mirror images of the bridge's vias, because
+# the stacks alone gave the bridging drain 0.08 fF more to vss. Every stack has a metal3 tab
+# outward along its own track: 0.60 um on a dummy, which brings its lone pad to the minimum
+# area, and the given length on the bridge's own vias.
+proc cross_axis {track bridge y_near y_far reach near far {tab 0.60}} {
     global rise_half pad_half
     set h $rise_half($track)
     set b $rise_half($bridge)
@@ -122,8 +132,13 @@ proc cross_axis {track bridge y_near y_far reach near far} {
     ${track}_run $h $far $y_far
     ${track}_run -$near -$reach $y_near
     ${track}_run $reach [expr {-$far}] $y_far
-    via2 -$reach $y_near
-    via2 $reach $y_far
+    foreach {x y length} [list -$reach $y_near $tab $reach $y_far $tab $reach $y_near 0.60 -$reach $y_far 0.60] {
+        via2 $x $y
+        if {$track eq "metal2"} {
+            set out [expr {$x > 0 ? $length : -$length}]
+            draw metal3 $x [expr {$y - 0.165}] [expr {$x + $out}] [expr {$y + 0.165}]
+        }
+    }
     set w $pad_half($bridge)
     draw $bridge -$reach [expr {$y_near - $w}] $b [expr {$y_near + $w}]
     ${bridge}_rise 0 $y_near $y_far
@@ -151,13 +166,13 @@ proc unit {name device params} {
     save $name
 }
 
-unit latch_tail nfet_01v8 {w 1 l 0.15 topc 0 botc 1}
+unit latch_tail nfet_01v8 {w 1 l 0.15 topc 0 botc 1 viagate 0}
 unit latch_input nfet_01v8_lvt {w 2 l 0.5 topc 0 botc 1}
 unit latch_cancel nfet_01v8_lvt {w 1 l 0.5 topc 0 botc 1}
 unit latch_nfet_100 nfet_01v8 {w 1 l 0.15 topc 1 botc 0}
 unit latch_nfet_050 nfet_01v8 {w 0.5 l 0.15 topc 1 botc 0}
 unit latch_nfet_064 nfet_01v8 {w 0.64 l 0.15 topc 1 botc 0}
-unit latch_pfet_050 pfet_01v8 {w 0.5 l 0.15 topc 0 botc 1}
+unit latch_pfet_050 pfet_01v8 {w 0.5 l 0.15 topc 0 botc 1 viagate 0}
 unit latch_pfet_100 pfet_01v8 {w 1 l 0.15 topc 0 botc 1}
 unit latch_pfet_168 pfet_01v8 {w 1.68 l 0.15 topc 0 botc 1}
 
@@ -214,14 +229,20 @@ proc gate_pad {name} {
         [expr {$dev($name,x) + $dev($name,pad)}] [expr {$dev($name,gate) + 0.115}]]
 }
 
-# Taps: the strips of diffusion and local interconnect run the full width, and the vss rail's
-# metal1 breaks where clk and the drains pass up through it
+# Taps: the strips of diffusion and local interconnect run the full width, the vss strip's local
+# interconnect breaks where clk passes up the axis, and the vss rail's metal1 breaks for the
+# clk port and the drains
 
-proc tap_strip {diffusion contact y} {
+proc tap_strip {diffusion contact y {gap 0}} {
     global half_width
     draw $diffusion -$half_width [expr {$y - 0.25}] $half_width [expr {$y + 0.25}]
-    draw $contact [expr {0.15 - $half_width}] [expr {$y - 0.085}] [expr {$half_width - 0.15}] [expr {$y + 0.085}]
-    draw locali [expr {0.05 - $half_width}] [expr {$y - 0.165}] [expr {$half_width - 0.05}] [expr {$y + 0.165}]
+    set contact_gap [expr {$gap > 0 ? $gap + 0.08 : 0}]
+    foreach side {1 -1} {
+        draw $contact [expr {$side * ($half_width - 0.15)}] [expr {$y - 0.085}] \
+            [expr {$side * $contact_gap}] [expr {$y + 0.085}]
+        draw locali [expr {$side * ($half_width - 0.05)}] [expr {$y - 0.165}] \
+            [expr {$side * $gap}] [expr {$y + 0.165}]
+    }
 }
 
 proc rail {x1 x2 y} {
@@ -230,7 +251,7 @@ proc rail {x1 x2 y} {
     draw mcon [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
 }
 
-tap_strip psd psc $vss_y
+tap_strip psd psc $vss_y 0.27
 set rail_gap [expr {$dev(input,outer) - 0.30}]
 set rail_end [expr {$half_width - 0.05}]
 foreach side {1 -1} {
@@ -247,7 +268,7 @@ set vdd_bottom [expr {$vdd_y - 0.165}]
 
 # Row A: gates, tail, inputs and the cancel devices' shorts
 
-draw metal1 {*}[lreplace [gate_pad tail] 0 0 [expr {-$x_tail - $dev(tail,pad)}]]
+draw locali -[expr {$x_tail + 0.165}] [expr {$dev(tail,gate) - 0.085}] [expr {$x_tail + 0.165}] [expr {$dev(tail,gate) + 0.085}]
 foreach side {1 -1} {
     lassign [gate_pad input] x1 y1
     lassign [gate_pad cancel] - - x2 y2
@@ -277,12 +298,21 @@ foreach side {1 -1} {
     via1 [expr {$side * $dev(input,outer)}] $near_y
     via1 [expr {-$side * $dev(cancel,inner)}] $far_y
 }
-cross_axis metal2 metal3 $near_y $far_y 0.45 $dev(input,outer) -$dev(cancel,inner)
+cross_axis metal2 metal3 $near_y $far_y 0.615 $dev(input,outer) -$dev(cancel,inner)
 
-# clk from the tail's gates straight up the axis to the precharge gates
-draw metal1 -0.115 $dev(tail,gate) 0.115 $dev(drain_charge,gate)
-lassign [gate_pad output_charge] - y1 x2 y2
-draw metal1 -$x2 $y1 $x2 $y2
+# clk up the axis to above the vss strip, out to a branch each side and up to the precharge gates
+
+set gate_y $dev(drain_charge,gate)
+draw locali -0.085 $dev(tail,gate) 0.085 [expr {$clk_split_y + 0.085}]
+draw locali -[expr {$clk_branch_x + 0.085}] [expr {$clk_split_y - 0.085}] \
+    [expr {$clk_branch_x + 0.085}] [expr {$clk_split_y + 0.085}]
+foreach side {1 -1} {
+    draw locali [expr {$side * ($clk_branch_x - 0.085)}] $clk_split_y [expr {$side * ($clk_branch_x + 0.085)}] $gate_y
+    draw locali [expr {$side * ($x_drain_charge - 0.165)}] [expr {$gate_y - 0.085}] \
+        [expr {$side * ($x_output_charge + 0.165)}] [expr {$gate_y + 0.085}]
+}
+draw metal1 -0.13 [expr {$vss_y - 0.165}] 0.13 [expr {$vss_y + 0.165}]
+draw mcon -0.085 [expr {$vss_y - 0.085}] 0.085 [expr {$vss_y + 0.085}]
 
 # Rows B and C: supplies, gate lines and local joins
 
@@ -325,7 +355,9 @@ foreach side {1 -1} {
     via1 [expr {$side * $x_inverter}] $near_y
     via1 [expr {-$side * $x_regen}] $far_y
 }
-cross_axis metal2 metal3 $near_y $far_y 0.45 $x_inverter -$x_regen
+# set_b's tabs are shorter than reset_b's. The length was trimmed on the model bench's offset,
+# which this crossing otherwise moved by 0.08 mV through reset_b's extra coupling to clk.
+cross_axis metal2 metal3 $near_y $far_y 0.615 $x_inverter -$x_regen 0.35
 
 # inverter outputs to the first gate of their NOR
 
@@ -372,10 +404,10 @@ foreach side {1 -1} {
     set x [expr {$side * $dev(drain_charge,outer)}]
     set drop [expr {$side * $drain_drop_x}]
     set input [expr {$side * $dev(input,outer)}]
-    via1 $x $charge_track_y
-    via2 $x $charge_track_y
-    metal3_run $x [expr {$drop + $side * 0.15}] $charge_track_y
-    metal3_rise $drop $drain_landing_y $charge_track_y
+    via1 $x $drain_drop_top_y
+    via2 $x $drain_drop_top_y
+    metal3_run $x [expr {$drop + $side * 0.15}] $drain_drop_top_y
+    metal3_rise $drop $drain_landing_y $drain_drop_top_y
     via2 $drop $drain_landing_y
     metal2_run $drop $input $drain_landing_y
     via1 $input $drain_landing_y
@@ -387,7 +419,7 @@ lassign [gate_pad input] x1 y1 - y2
 lassign [gate_pad cancel] - - x2
 set port(inp) [list metal1 [list -$x2 $y1 -$x1 $y2]]
 set port(inn) [list metal1 [list $x1 $y1 $x2 $y2]]
-set port(clk) [list metal1 [list -0.115 [expr {$dev(tail,gate) - 0.115}] 0.115 [expr {$dev(tail,gate) + 0.115}]]]
+set port(clk) [list metal1 [list -0.13 [expr {$vss_y - 0.165}] 0.13 [expr {$vss_y + 0.165}]]]
 set port(vdd) [list metal1 [list -1.0 [expr {$vdd_y - 0.165}] 1.0 [expr {$vdd_y + 0.165}]]]
 set port(vss) [list metal1 [list 0.30 [expr {$vss_y - 0.165}] $rail_gap [expr {$vss_y + 0.165}]]]
 
