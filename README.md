@@ -92,9 +92,10 @@ the rails at every corner (the top_range row), where it once rose 0.4 V above vd
 
 The datasheet (doc/datasheet.md) lists every figure with its limit, corner, margin and source, and
 doc/corners.md holds the records made outside CI (crossings of the ranges, mismatch of the whole
-circuit, the SNDR with the older model set's MIM mismatch, and overrange). The CDAC array is
-drawn, and every bench simulates its Magic extraction (capacitance only). Every other block is
-simulated from its schematic, with estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+circuit, the SNDR with the older model set's MIM mismatch, and overrange). The CDAC array, the
+preamp, the latch and the C_NS switch are drawn, and every bench simulates their Magic extractions
+(capacitance only). The sampler and the drivers are simulated from their schematics, with
+estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
 figures below come from the `signoff run` of `.ci/run` in a clean clone of this revision's circuits,
 benches and logic, except the fast standby figure, which comes from `signoff sim` of the standby

@@ -9,9 +9,10 @@ then shaped by 1 - 0.51 z^-1, which lifts the in-band SNDR over 25 kHz (OSR 10) 
 With ns_en low the converter is a plain SAR.
 
 The analog core (sampler, split CDAC array with C_NS, bottom-plate drivers, C_NS switch,
-preamplifier and StrongARM latch) is hand-written SPICE on the sky130A PDK. The CDAC array is
-drawn in Magic and every bench simulates its extraction. The conversion logic, sar_ctrl, is
-SystemVerilog on sky130_fd_sc_hd.
+preamplifier and StrongARM latch) is hand-written SPICE on the sky130A PDK. The CDAC array, the
+preamplifier, the latch and the C_NS switch are drawn in Magic and every bench simulates their
+extractions. The sampler and the drivers run from their schematics. The conversion logic,
+sar_ctrl, is SystemVerilog on sky130_fd_sc_hd.
 
 ## Ports
 
@@ -52,9 +53,10 @@ conversion (logic bench).
 
 ## Figures
 
-Every figure below was measured on this revision. "Extracted" means that the CDAC array was
-simulated from its Magic extraction (capacitance only), with every other analog block on its
-schematic and estimated wire loads between blocks. "Model" means the real-number model with the
+Every figure below was measured on this revision. "Extracted" means that the CDAC array, the
+preamplifier, the latch and the C_NS switch were simulated from their Magic extractions
+(capacitance only), with the sampler and the drivers on their schematics and estimated wire loads
+between blocks. "Model" means the real-number model with the
 block figures that the model bench measured at the same corner. Corners are typical (tt, 1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
 resistors and capacitors low). The margin is taken at the worst corner.

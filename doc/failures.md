@@ -268,3 +268,71 @@ Fix: a kit and2 of clk and the raw en clocks the en and rst_n synchronisers and 
 gate, and every other flop of sar_ctrl sits behind the gate, so no flop is clocked while en is
 low. The standby bench then gave 0.197 uW at typical (0.186 uW of it in the logic) and 2.18 uW at
 fast (0.63 uW in the logic, 1.54 uW in the core's vdd).
+
+## Block configurations refused the top-node lane
+
+The first comparator.toml ran benches/comparator.sp, which takes its half-LSB input from a lane
+of every block that loads top (benches/top_lsb.spice), the sampler included. signoff judged the
+resolve row "met on the schematic" and failed it, because a configuration of kind analog holds a
+row only on drawn blocks and the sampler is not drawn. The droop bench in ns_switch.toml has the
+same lane.
+
+Fix: both benches are split into a circuit and a measurement include, shared by two decks each.
+benches/comparator.sp and droop.sp keep the lane in noosar.toml. comparator_drawn.sp and
+droop_drawn.sp, used by the block configurations, fix the attenuation at 0.88, below the 0.91 to
+0.93 that the lane gives at any corner, so they test a smaller input and read a larger droop.
+
+## Model bench lost the preamp's load noise
+
+The model bench checks that the preamp's poly loads make noise, because a resistor model without
+noise once read as a quiet comparator. It named the loads' noise vectors by their schematic
+instances (xloadp, xloadn). Once the preamp ran from its extraction, whose devices are numbered
+by Magic, ngspice stopped the run on the unknown vector and the sndr rows gave no value.
+
+Fix: scripts/model_params.tcl finds each load in the cells as the one res_high_po from vdd to its
+output, and follows the kit's fixed-width model into its x0 (tests in
+tests/test_model_params.tcl).
+
+## Planted ns pair swap no longer reached the simulation
+
+The planted fault ns_pair_swapped swapped the ns pair's gates in cells/preamp.spice. With the
+preamp simulated from its layout, the patched schematic was never simulated, and the residual
+pole row no longer caught it.
+
+Fix: the fault swaps the ns inputs where cells/comparator.spice wires the preamp, a slip at the
+level that is still schematic, and residual_pole catches it again.
+
+## Middle node of the drawn T-switch over its budget
+
+The first drawn ns_switch gave 7.80 fF on each middle node at typical against a budget of 7 fF
+(5.32 fF on the schematic). Its devices gave about 5.0 fF and its wiring 2.48 fF, a 6.45 um
+metal2 spine and local interconnect along the mid strips, which coupled to the top and ns strips
+beside them and to the share_b gates. These attempts followed, each measured by the coefficients
+bench at typical (mid_p_ff):
+
+| Attempt | mid |
+|---|---|
+| metal1 on the mid strips only where wires land, which took 0.6 fF off the extracted wiring | 7.80 fF |
+| contacts on mid cut back to short windows, same floorplan (not kept, about 1 kohm more in the PMOS path) | 7.15 fF |
+| new floorplan: mid on one local interconnect line down one column, no metal on mid, xop1 contacted on 2.5 um of its strip | 6.55 fF |
+
+The last layout is in the tree. It meets the budget with 0.45 fF to spare, and the mid strip of
+the series NMOS pair is 0.29 um wide, the least that the generator's single-finger cells allow.
+
+## Drawn latch moved the codes next to the carries
+
+With the first drawn latch the plainsar bench missed four of its eight codes at every corner and
+the shaping bench three of its twelve at typical. Every level 0.1 LSB above a threshold (768.1,
+256.1, 512.1 and 640.1) converted one code low, and the worst code error of the adc bench rose
+from 0.70 to 1.10 LSB. The model bench's comparator offset, with no mismatch, was -0.37 mV at the
+top nodes with the drawn latch and +0.02 mV with its schematic (the drawn preamp in both runs),
+about 0.17 LSB. Each pair of nets that crosses the latch's axis (the drains, set_b and reset_b,
+q and qb) did so with one net over the other, so drain_p and drain_n differed by 0.078 fF (2 %),
+enough to unbalance the StrongARM's integration phase by about 3 mV at the latch input.
+
+Fix: each crossing pair swaps tracks at the axis in a small step, so both nets run the same
+lengths on the same layers. The net that stays on metal2 gets dummy via stacks mirroring the other
+net's vias, and clk runs on local interconnect clear of the crossings. One crossing is left that
+cannot be mirrored, so set_b's tabs were trimmed against it on the model bench's offset. The
+offset is then -0.02 mV (the bench's step is 0.04 mV), drain_p and drain_n lie 0.008 fF apart,
+and the plainsar bench converts all eight codes at typical.
