@@ -3,14 +3,14 @@
 # Floorplan, bottom to top, mirrored about x = 0 except for the bias parts on the right
 #   vss rail over a substrate tap
 #   tail row: one 14-finger device, pairs sharing a drain, m n n d m m n (d for the bias diodes)
-#   tracks t1 to t8: vss, bias, tailn, tailm (two landing levels), outp, outn, tailn
+#   tracks: vss, bias, tailn, tailm, then the output pair split by tailm_in, then tailn_in
 #   input row: dummy, 16 fingers of W 4, dummy; gates up
 #   substrate tap, gate tracks g1 to g4: nsp, inp, inn, nsn
 #   resistors: dummy, loadn, loadp, dummy, then the bias resistor; cut and clamp under its ends
 #   vdd rail
 # Input fingers, A mainp, B mainn, C nsp, D nsn. Every device has its centroid at the middle,
 # and finger i on one side mirrors finger 15 - i with p and n exchanged, so outp and outn see
-# the same metal.
+# the same metal. The outputs swap tracks at the axis for the same reason.
 set input_pattern {A C B D B D A C D B C A C A D B}
 set tail_pattern {m n n d m m n}
 
@@ -32,8 +32,8 @@ set resistor_y 21.00
 
 # Track centres
 array set track {
-    vss 6.40 bias 7.15 tailn 7.90 tailm 8.65 tailm_in 9.40
-    outp 10.15 outn 10.90 tailn_in 11.65
+    vss 6.40 bias 6.95 tailn 7.50 tailm 8.05
+    out_low 8.95 tailm_in 9.85 out_high 10.75 tailn_in 11.65
     nsp 17.80 inp 18.55 inn 19.30 nsn 20.05
 }
 set track_half 0.20
@@ -168,7 +168,14 @@ draw metal2 -31.20 0.20 -30.80 $track(vss)
 via1_at -31.00 0.40
 
 track_line tailn -21.70 25.93
-draw metal2 -25.93 [expr {$track(tailm) - $track_half}] 17.40 [expr {$track(tailm_in) + $track_half}]
+track_line tailm -25.93 17.40
+
+# tailm_in stops short of the output crossing and drops to tailm at both ends
+track_line tailm_in -17.40 -1.45
+track_line tailm_in 1.45 17.40
+foreach x {-17.20 17.20} {
+    draw metal2 [expr {$x - 0.20}] $track(tailm) [expr {$x + 0.20}] $track(tailm_in)
+}
 
 # tailn joins its two tracks on metal3 beside the input row
 foreach x {-21.50 21.50} {
@@ -194,25 +201,50 @@ for {set i -1} {$i <= 16} {incr i} {
     place preamp_finger [finger_x $i] $input_y
 }
 
-# Drains of both outputs reach down to the outp track, so that every output stripe has the
-# same length and crosses the same tracks.
+# Left of the axis outn takes the high output track and outp the low one, right of it the
+# reverse, so each output's metal mirrors the other's.
+proc output_track {net x} {
+    if {($net eq "outn") == ($x < 0)} {
+        return out_high
+    }
+    return out_low
+}
+
 for {set i 0} {$i < 16} {incr i} {
     set x [finger_x $i]
     lassign $finger_nets([lindex $input_pattern $i]) gate drain source
     set inner [expr {$i < 8 ? 1 : -1}]
     set drain_x [expr {$x + $inner * 0.645}]
     set source_x [expr {$x - $inner * 0.645}]
-    stripe_to_track $drain_x $input_bottom $drain
-    stripe $drain_x $input_bottom [expr {$track(outp) - 0.215}]
+    stripe_to_track $drain_x $input_bottom [output_track $drain $drain_x]
     stripe_to_track $source_x $input_bottom [expr {$source eq "tailm" ? "tailm_in" : "tailn_in"}]
     draw metal1 [expr {$x - 0.185}] $pad_bottom [expr {$x + 0.185}] $gate_top
     draw via1 [expr {$x - 0.13}] [expr {$track($gate) - 0.13}] [expr {$x + 0.13}] [expr {$track($gate) + 0.13}]
 }
 
-set track_end [expr {[finger_x 15] + 0.90}]
-foreach name {outp outn} {
-    track_line $name -$track_end $track_end
-}
+# Output tracks end at their outer drains. At the axis outp crosses from the low track to the
+# high one on metal3, and outn from high to low on metal1 along the mirror path.
+set outer_end [expr {[finger_x 15] - 0.645 + 0.20}]
+set inner_end [expr {[finger_x 13] - 0.645 + 0.20}]
+set cross_x 1.00
+set cross_end [expr {$cross_x - 0.25}]
+set drain_end [expr {[finger_x 8] - 0.645 - 0.20}]
+track_line out_low -$inner_end -$cross_end
+track_line out_high $drain_end $outer_end
+track_line out_high -$outer_end -$drain_end
+track_line out_low $cross_end $inner_end
+via2_at -$cross_x $track(out_low)
+via2_at $cross_x $track(out_high)
+via1_at -$cross_x $track(out_high)
+via1_at $cross_x $track(out_low)
+set middle $track(tailm_in)
+draw metal3 [expr {-$cross_x - 0.15}] $track(out_low) [expr {-$cross_x + 0.15}] [expr {$middle + 0.15}]
+draw metal3 [expr {-$cross_x - 0.15}] [expr {$middle - 0.15}] [expr {$cross_x + 0.15}] [expr {$middle + 0.15}]
+draw metal3 [expr {$cross_x - 0.15}] [expr {$middle - 0.15}] [expr {$cross_x + 0.15}] $track(out_high)
+stripe -$cross_x $track(out_high) [expr {$middle - 0.115}]
+draw metal1 [expr {-$cross_x - 0.115}] [expr {$middle - 0.115}] [expr {$cross_x + 0.115}] [expr {$middle + 0.115}]
+stripe $cross_x [expr {$middle + 0.115}] $track(out_low)
+
 track_line tailn_in -21.70 21.70
 set gate_end [expr {[finger_x 15] + 0.30}]
 foreach name {nsp inp inn nsn} {
@@ -261,19 +293,24 @@ foreach x [concat $dummy_x [lmap x $dummy_x {expr {-$x}}]] {
     draw metal1 [expr {$x - 0.175}] $resistor_y [expr {$x + 0.175}] $vdd_bottom
 }
 
-# Outputs climb on metal3 from their tracks to the loads. outn starts at the outp track as
-# outp does, so the two climbs have the same length.
-set climb_bottom [expr {$track(outp) - 0.25}]
-set climb_top [expr {$resistor_y + 1.65}]
+# Outputs climb on metal3 from the high output track to the loads. The climb rises over the
+# source stripe of finger 10 (5 for outn), which carries only tail current, and steps across to
+# the load terminal above the gate tracks.
+set climb_x [expr {[finger_x 10] + 0.645}]
+set step_y [expr {$resistor_y - 0.40}]
+set climb_top [expr {$resistor_y + 1.20}]
 foreach {net sign} {outp 1 outn -1} {
     set x [expr {$sign * $out_x}]
+    set rise_x [expr {$sign * $climb_x}]
     resistor_terminal $x $resistor_y [expr {$resistor_y + $contact}]
     via1_at $x [expr {$resistor_y + 0.50}]
     draw metal2 [expr {$x - 0.25}] [expr {$resistor_y + 0.25}] [expr {$x + 0.25}] $climb_top
     via2_at $x [expr {$climb_top - 0.25}]
-    via2_at $x $track($net)
-    draw metal3 [expr {$x - 0.25}] $climb_bottom [expr {$x + 0.25}] $climb_top
-    set port($net) [list metal3 [list [expr {$x - 0.25}] [expr {$climb_top - 1.0}] [expr {$x + 0.25}] $climb_top]]
+    via2_at $rise_x $track(out_high)
+    draw metal3 [expr {$rise_x - 0.15}] $track(out_high) [expr {$rise_x + 0.15}] [expr {$step_y + 0.15}]
+    draw metal3 $rise_x [expr {$step_y - 0.15}] $x [expr {$step_y + 0.15}]
+    draw metal3 [expr {$x - 0.15}] [expr {$step_y - 0.15}] [expr {$x + 0.15}] $climb_top
+    set port($net) [list metal3 [list [expr {$x - 0.25}] [expr {$climb_top - 0.50}] [expr {$x + 0.25}] $climb_top]]
 }
 
 # Bias resistor, both ends at the bottom: bias on the left, bias_top on the right
