@@ -37,6 +37,7 @@ array set track {
     nsp 17.80 inp 18.55 inn 19.30 nsn 20.05
 }
 set track_half 0.20
+set narrow_half 0.15
 
 # Segment lengths come from the extraction, which reads a snake 2.85 um shorter than its drawn
 # segments at 7 of them and 1.37 um longer at 26, so that both land on the schematic's l
@@ -78,10 +79,19 @@ proc via2_at {x y} {
     draw metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-proc track_line {name x1 x2} {
+proc via3_at {x y} {
+    draw metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    draw via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    draw metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc track_line {name x1 x2 {half ""}} {
     global track track_half
+    if {$half eq ""} {
+        set half $track_half
+    }
     set y $track($name)
-    draw metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+    draw metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 # Vertical metal1 strip from a device terminal to its track, with the landing there
@@ -171,8 +181,8 @@ track_line tailn -21.70 25.93
 track_line tailm -25.93 17.40
 
 # tailm_in stops short of the output crossing and drops to tailm at both ends
-track_line tailm_in -17.40 -1.45
-track_line tailm_in 1.45 17.40
+track_line tailm_in -17.40 -1.45 $narrow_half
+track_line tailm_in 1.45 17.40 $narrow_half
 foreach x {-17.20 17.20} {
     draw metal2 [expr {$x - 0.20}] $track(tailm) [expr {$x + 0.20}] $track(tailm_in)
 }
@@ -222,17 +232,21 @@ for {set i 0} {$i < 16} {incr i} {
     draw via1 [expr {$x - 0.13}] [expr {$track($gate) - 0.13}] [expr {$x + 0.13}] [expr {$track($gate) + 0.13}]
 }
 
-# Output tracks end at their outer drains. At the axis outp crosses from the low track to the
-# high one on metal3, and outn from high to low on metal1 along the mirror path.
+# Output tracks end at their outer drains, the high ones also at the two drains beside the axis.
+# There outp crosses from the low track to the high one on metal3, and outn from high to low on
+# metal1 along the mirror path.
 set outer_end [expr {[finger_x 15] - 0.645 + 0.20}]
 set inner_end [expr {[finger_x 13] - 0.645 + 0.20}]
 set cross_x 1.00
+set balance 0.60
 set cross_end [expr {$cross_x - 0.25}]
-set drain_end [expr {[finger_x 8] - 0.645 - 0.20}]
-track_line out_low -$inner_end -$cross_end
-track_line out_high $drain_end $outer_end
-track_line out_high -$outer_end -$drain_end
-track_line out_low $cross_end $inner_end
+set centre_end [expr {[finger_x 8] - 0.645 - 0.20}]
+track_line out_low -$inner_end -$cross_end $narrow_half
+track_line out_high $centre_end $outer_end $narrow_half
+# outn's high track runs on past its last drain, to balance what outp picks up from the bias
+# wiring on the right
+track_line out_high [expr {-$outer_end - $balance}] -$centre_end $narrow_half
+track_line out_low $cross_end $inner_end $narrow_half
 via2_at -$cross_x $track(out_low)
 via2_at $cross_x $track(out_high)
 via1_at -$cross_x $track(out_high)
@@ -293,12 +307,13 @@ foreach x [concat $dummy_x [lmap x $dummy_x {expr {-$x}}]] {
     draw metal1 [expr {$x - 0.175}] $resistor_y [expr {$x + 0.175}] $vdd_bottom
 }
 
-# Outputs climb on metal3 from the high output track to the loads. The climb rises over the
-# source stripe of finger 10 (5 for outn), which carries only tail current, and steps across to
-# the load terminal above the gate tracks.
+# Outputs climb on metal4, which couples least to the gate tracks they cross. The climb rises
+# over the source stripe of finger 10 (5 for outn), which carries only tail current, and steps
+# across to the load terminal above the gate tracks.
 set climb_x [expr {[finger_x 10] + 0.645}]
 set step_y [expr {$resistor_y - 0.40}]
 set climb_top [expr {$resistor_y + 1.20}]
+set rise_y [expr {$track(out_high) + 0.50}]
 foreach {net sign} {outp 1 outn -1} {
     set x [expr {$sign * $out_x}]
     set rise_x [expr {$sign * $climb_x}]
@@ -306,10 +321,14 @@ foreach {net sign} {outp 1 outn -1} {
     via1_at $x [expr {$resistor_y + 0.50}]
     draw metal2 [expr {$x - 0.25}] [expr {$resistor_y + 0.25}] [expr {$x + 0.25}] $climb_top
     via2_at $x [expr {$climb_top - 0.25}]
+    via3_at $x [expr {$climb_top + 0.35}]
+    draw metal3 [expr {$x - 0.25}] [expr {$climb_top - 0.50}] [expr {$x + 0.25}] [expr {$climb_top + 0.60}]
     via2_at $rise_x $track(out_high)
-    draw metal3 [expr {$rise_x - 0.15}] $track(out_high) [expr {$rise_x + 0.15}] [expr {$step_y + 0.15}]
-    draw metal3 $rise_x [expr {$step_y - 0.15}] $x [expr {$step_y + 0.15}]
-    draw metal3 [expr {$x - 0.15}] [expr {$step_y - 0.15}] [expr {$x + 0.15}] $climb_top
+    via3_at $rise_x $rise_y
+    draw metal3 [expr {$rise_x - 0.25}] $track(out_high) [expr {$rise_x + 0.25}] $rise_y
+    draw metal4 [expr {$rise_x - 0.15}] $rise_y [expr {$rise_x + 0.15}] [expr {$step_y + 0.15}]
+    draw metal4 $rise_x [expr {$step_y - 0.15}] $x [expr {$step_y + 0.15}]
+    draw metal4 [expr {$x - 0.15}] [expr {$step_y - 0.15}] [expr {$x + 0.15}] [expr {$climb_top + 0.35}]
     set port($net) [list metal3 [list [expr {$x - 0.25}] [expr {$climb_top - 0.50}] [expr {$x + 0.25}] $climb_top]]
 }
 
