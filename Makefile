@@ -49,7 +49,7 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
 # Each script keeps its cells in its own folder. Magic goes on after a Tcl error, so the old
 # GDS and cells are removed first and a missing GDS fails the rule.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl scripts/magic_layout.tcl
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null

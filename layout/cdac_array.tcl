@@ -1,5 +1,7 @@
 # cdac_array: both sides of the split MIM array, placed from one generated unit
 
+source [file join [file dirname [file normalize [info script]]] .. scripts magic_layout.tcl]
+
 # C_NS trim units, at most two (the r slots, used in the order of trim_slots)
 set trim 1
 
@@ -76,16 +78,6 @@ set collector_pitch 0.52
 set bottom_nets {b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt}
 
 # Drawing helpers
-
-proc iu {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
-        [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # Columns alternate so that pads face pads and top plates face top plates, because a pad
 # beside another unit's top plate couples its bit to that plate's net. The N side mirrors the P side.
@@ -414,16 +406,8 @@ foreach side {p n} {
 }
 lappend port_order vss
 
-foreach name $port_order {
-    lassign $port($name) layer bounds
-    box values {*}[lmap value $bounds {iu $value}]
-    label $name c $layer
-    port make
-}
+label_ports port $port_order
 
 # Output
 
-select top cell
-save cdac_array
-gds write ../cdac_array.gds
-quit -noprompt
+write_layout cdac_array

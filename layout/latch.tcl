@@ -1,5 +1,7 @@
 # latch: StrongARM latch with a set-reset hold, mirror-symmetric about x = 0
 
+source [file join [file dirname [file normalize [info script]]] .. scripts magic_layout.tcl]
+
 # Floorplan of the inn half (x > 0), inner column first. The inp half is its mirror image,
 # with set for reset, q for qb and so on.
 #   vdd tap
@@ -62,16 +64,6 @@ set half_width 7.25
 set edge 7.45
 
 # Drawing helpers
-
-proc iu {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
-        [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc both {layer x1 y1 x2 y2} {
     draw $layer $x1 $y1 $x2 $y2
@@ -423,16 +415,8 @@ set port(clk) [list metal1 [list -0.13 [expr {$vss_y - 0.165}] 0.13 [expr {$vss_
 set port(vdd) [list metal1 [list -1.0 [expr {$vdd_y - 0.165}] 1.0 [expr {$vdd_y + 0.165}]]]
 set port(vss) [list metal1 [list 0.30 [expr {$vss_y - 0.165}] $rail_gap [expr {$vss_y + 0.165}]]]
 
-foreach name {inp inn clk q qb vdd vss} {
-    lassign $port($name) layer bounds
-    box values {*}[lmap value $bounds {iu $value}]
-    label $name c $layer
-    port make
-}
+label_ports port {inp inn clk q qb vdd vss}
 
 # Output
 
-select top cell
-save latch
-gds write ../latch.gds
-quit -noprompt
+write_layout latch

@@ -1,5 +1,7 @@
 # ns_switch: T-switch, middle-node clamp and C_NS clear, both sides mirrored
 
+source [file join [file dirname [file normalize [info script]]] .. scripts magic_layout.tcl]
+
 # Floorplan of one half, the P side, drawn left of the centre line; the N side is its mirror
 #   top      vdd rail over the ntap row
 #   nwell    outer PMOS (xop1, two fingers of 4 um)
@@ -18,18 +20,9 @@
 
 # Drawing helpers
 
-proc iu {um} {
-    return [expr {round($um * 200)}]
-}
-
 proc draw_box {x1 y1 x2 y2} {
     box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
         [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    draw_box $x1 $y1 $x2 $y2
-    paint $layer
 }
 
 # Contacts are painted last, after every wire, so that no wire paints over one
@@ -301,7 +294,4 @@ foreach name {top_p top_n ns_p ns_n vcm share share_b clr clr_b vdd vss} {
 
 # Output
 
-select top cell
-save ns_switch
-gds write ../ns_switch.gds
-quit -noprompt
+write_layout ns_switch

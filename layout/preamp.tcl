@@ -1,5 +1,7 @@
 # preamp: two NMOS pairs into matched poly loads, with the bias row and its resistor
 
+source [file join [file dirname [file normalize [info script]]] .. scripts magic_layout.tcl]
+
 # Floorplan, bottom to top, mirrored about x = 0 except for the bias parts on the right
 #   vss rail over a substrate tap
 #   tail row: one 14-finger device, pairs sharing a drain, m n n d m m n (d for the bias diodes)
@@ -47,16 +49,6 @@ set bias_count 26
 set bias_length 16.485
 
 # Drawing helpers
-
-proc iu {um} {
-    return [expr {round($um * 200)}]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
-        [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc place {cell x y {orientation ""}} {
     box values [iu $x] [iu $y] [iu $x] [iu $y]
@@ -398,16 +390,8 @@ set port(en_b) [list metal1 [list [expr {$cut_x - 1.0}] $en_y $cut_x [expr {$en_
 set port(vdd) [list metal1 [list $left $vdd_bottom [expr {$left + 1.0}] $vdd_top]]
 set port(vss) [list metal1 [list $left 0.00 [expr {$left + 1.0}] 0.80]]
 
-foreach name {inp inn nsp nsn outp outn en_b vdd vss} {
-    lassign $port($name) layer bounds
-    box values {*}[lmap value $bounds {iu $value}]
-    label $name c $layer
-    port make
-}
+label_ports port {inp inn nsp nsn outp outn en_b vdd vss}
 
 # Output
 
-select top cell
-save preamp
-gds write ../preamp.gds
-quit -noprompt
+write_layout preamp
