@@ -244,6 +244,6 @@ part stands in ``signoff/pending``.
      - The coefficients bench prints mid_share = 1 - a - b from its fit (-0.0034 at typical on the
        schematic switch, so charge injection and coupling outweigh the middle node there). It also
        prints the capacitance of each middle node from an AC current into it with share low
-       (mid_p_ff and mid_n_ff). On the drawn and extracted ns_switch that is 6.55 fF a side at
+       (mid_p_ff and mid_n_ff). On the drawn and extracted ns_switch that is 6.43 fF a side at
        typical against 5.32 fF on the schematic (``signoff sim signoff/noosar.toml coefficients
-       --corner typical --samples 0``), after the layout came down from 7.80 fF (doc/failures.md).
+       --corner typical --samples 0``), and 6.96 fF at fast, after the layout came down from 7.80 fF (doc/failures.md).

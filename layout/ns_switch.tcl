@@ -108,10 +108,10 @@ bare_strip ns_switch_inner_p 0 -1.0 1.0
 bare_strip ns_switch_clamp_p -0.32 -0.21 0.21
 bare_strip ns_switch_clamp_n -0.22 -0.055 0.365
 
-# The xop1 strip keeps contacts on its lower 2.5 um only. That keeps its local interconnect
-# off the upper part of the two top strips, for about 0.2 fF less on mid, and adds an
-# estimated 0.07 kohm to xop1 against its 12.5 kohm at slow.
-set y_contacts_end [expr {-2.12 + 2.42}]
+# The xop1 strip keeps contacts on its lower 1.5 um only. That keeps its local interconnect
+# off the upper part of the two top strips, for about 0.3 fF less on mid, and adds roughly
+# 0.3 kohm of p+ strip to xop1 (an estimate from the sheet resistance) against its 12.5 kohm at slow.
+set y_contacts_end [expr {-2.12 + 1.42}]
 load ns_switch_outer_p -silent
 draw_box -0.145 $y_contacts_end 0.145 1.87
 erase pdc

@@ -314,10 +314,12 @@ bench at typical (mid_p_ff):
 |---|---|
 | metal1 on the mid strips only where wires land, which took 0.6 fF off the extracted wiring | 7.80 fF |
 | contacts on mid cut back to short windows, same floorplan (not kept, about 1 kohm more in the PMOS path) | 7.15 fF |
-| new floorplan: mid on one local interconnect line down one column, no metal on mid, xop1 contacted on 2.5 um of its strip | 6.55 fF |
+| new floorplan: mid on one local interconnect line down one column, no metal on mid, xop1 contacted on 2.5 um of its strip | 6.55 fF (7.08 fF at fast) |
+| the same with xop1 contacted on 1.5 um of its strip | 6.43 fF (6.96 fF at fast) |
 
-The last layout is in the tree. It meets the budget with 0.45 fF to spare, and the mid strip of
-the series NMOS pair is 0.29 um wide, the least that the generator's single-finger cells allow.
+The last layout is in the tree. It meets the budget at every corner, by 0.04 fF at fast, where
+the junctions are largest. The mid strip of the series NMOS pair is 0.29 um wide, the least that
+the generator's single-finger cells allow.
 
 ## Drawn latch moved the codes next to the carries
 
