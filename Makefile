@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.tcl scripts/magic_layout.tcl
 # from a model and adc run at typical
 plots: rtl model doc/cdac_array.png doc/blocks.png
 	command -v gnuplot >/dev/null || apt-get install -y -qq gnuplot-nox
-	signoff sim signoff/noosar.toml model adc --corner typical -j 2 --out build/plots/run
+	signoff sim signoff/noosar.toml model adc --corner typical --samples 0 -j 2 --out build/plots/run
 	tclsh scripts/plots.tcl build/plots/run/spec doc
 
 doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
