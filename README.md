@@ -80,7 +80,7 @@ starts on the third rising edge after the later of the two rises, or the fourth 
 inside the first synchroniser flop's setup window, from the same state as after reset. A fall of
 en or rst_n during a conversion discards it, and no valid carries a partly cleared code. When en
 rises the preamplifier's bias node ramps through its 400 kohm resistor and the tail current
-reaches 97 % of its final value 278 ns later at slow, before the first sampling instant 596 ns
+reaches 97 % of its final value 295 ns later at slow, before the first sampling instant 596 ns
 after en.
 
 The bottom-plate TGs close and open half a cycle after the top switches (falling edges of cycles
@@ -98,46 +98,66 @@ preamp, the latch and the C_NS switch are drawn, and every bench simulates their
 estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
 figures below come from the `signoff run` of `.ci/run` in a clean clone of this revision's circuits,
-benches and logic, except the fast standby figure, which comes from `signoff sim` of the standby
-bench at fast.
+benches and logic (commit 8722508, 1005 s), except the fast standby figure, which comes from
+`signoff sim` of the standby bench at fast on the same revision.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | whole circuit, extracted array |
-| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | whole circuit, extracted array |
+| worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | whole circuit, extracted blocks |
+| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | whole circuit, extracted blocks |
 | model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and whole circuit |
-| NTF zero b (coefficients) | 0.46 to 0.54 | 0.507 | 0.513 | 0.507 | extracted array |
-| residual pole abs(b - g a) (coefficients) | 0.05 | 0.010 | 0.014 | 0.011 | extracted array |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.024 | | | extracted array |
-| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | whole circuit, extracted array |
-| timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted array |
-| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.166 V | 0.096 V | whole circuit, extracted array |
-| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | extracted array |
-| resolve time, 0.5 LSB (comparator) | 25 ns | | 0.68 ns at -40 C, 0.85 ns at 125 C | | schematic |
-| offset sigma, 30 fixed-seed samples (offset) | 4 mV | 2.51 mV | | | schematic |
-| total power (power) | 150 uW | 48.0 uW | | | whole circuit, logic on the kit's transistor netlists |
+| NTF zero b (coefficients) | 0.46 to 0.54 | 0.510 | 0.516 | 0.510 | extracted blocks |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.012 | 0.016 | 0.013 | extracted blocks |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | extracted blocks |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.494 | 0.495 | whole circuit, extracted blocks |
+| timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted blocks |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.160 V | 0.093 V | whole circuit, extracted blocks |
+| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00008 LSB | extracted blocks |
+| resolve time, 0.5 LSB (comparator) | 25 ns | | 1.17 ns at -40 C, 1.37 ns at 125 C | | extracted blocks |
+| offset sigma, 30 fixed-seed samples (offset) | 4 mV | 2.04 mV | | | extracted blocks |
+| total power (power) | 150 uW | 48.4 uW | | | whole circuit, logic on the kit's transistor netlists |
 | standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | whole circuit, logic on the kit's transistor netlists |
-| worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | whole circuit, extracted array |
-| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.03 dB | 75.59 dB | 74.22 dB | model with the corner's block figures |
-| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.30 dB | | | model with each sample's block figures |
-| SNR gain of shaping (model, stretch) | 4 dB | 5.15 dB | 5.26 dB | 5.29 dB | model with the corner's block figures |
-| codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted array |
-| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted array |
+| worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | whole circuit, extracted blocks |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.49 dB | 76.03 dB | 74.69 dB | model with the corner's block figures |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.36 dB | | | model with each sample's block figures |
+| SNR gain of shaping (model, stretch) | 4 dB | 5.39 dB | 5.43 dB | 5.18 dB | model with the corner's block figures |
+| codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted blocks |
+| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted blocks |
 | logic testbench failures and unknown outputs after reset (logic) | 0 and 0 | 0 and 0 | | | RTL, gate netlist for the reset test |
 | routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
 | worst setup or hold slack of sar_ctrl, 5 % derate (flow) | 0 ns | | 0.89 ns | 0.26 ns | routed sar_ctrl with its extracted SPEF |
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | extracted array |
-| array area with its dummies (cdac_array.toml, LVS) | | 14,236 um2 | | | extracted array |
+| resolve time, 0.5 LSB at an attenuation of 0.88 (comparator, comparator.toml) | 25 ns | | 1.19 ns at -40 C, 1.38 ns at 125 C | | extracted preamp and latch |
+| C_NS droop over 2 us at an attenuation of 0.88 (droop, ns_switch.toml) | 0.25 LSB | | | 0.00008 LSB | extracted switch, array, preamp and latch |
+| area from LVS: array, preamp, latch, C_NS switch | | 14,236, 2,420, 132 and 143 um2 | | | drawn blocks |
 
 The drawn array passes the kit's DRC and LVS against cells/cdac_array.spice, and its planted fault
 (one MSB unit strapped to bit 8) fails LVS. In its own bench at typical the LSB half lies within
 0.09 % of its ideal weights, the bridge ratio is 0.031277 against 1/32, and the MSB bits lie within
-0.03 fF of their counts of mean units. The C_NS trim stays at one unit, which gives a = 0.497 and
-b = 0.507 at typical.
+0.03 fF of their counts of mean units. The C_NS trim stays at one unit, which gives a = 0.498 and
+b = 0.510 at typical with every drawn block extracted.
 
-The comparator and droop benches take their LSB at the top node from VREF and the attenuation of
-the array with everything that loads top, measured in the same run: 0.926 (-40 C) and 0.927
-(125 C) at slow, and 0.915 at fast, so one LSB is about 2.17 and 2.14 mV there.
+The comparator and droop benches of noosar.toml take their LSB at the top node from VREF and the
+attenuation of the array with everything that loads top, measured in the same run: 0.923 (-40 C)
+and 0.924 (125 C) at slow, and 0.910 at fast, so one LSB is about 2.16 and 2.13 mV there.
+
+The preamp, the latch and the C_NS switch are drawn to the matching of the plan, and each figure
+that their layout sets is printed by a bench beside its schematic value (`signoff sim
+signoff/noosar.toml BENCH --corner CORNER --schematic` for the latter):
+
+| Layout figure | Budget | Schematic | Extracted | Bench |
+|---|---|---|---|---|
+| g, ns pair against main pair | 1.000 +/- 0.01 | 1.000 at every corner | 1.000 at every corner | coefficients |
+| outp and outn capacitance, slow, -40 C | within 1 fF | 32.27 and 32.31 fF | 44.91 and 44.87 fF | comparator |
+| middle node of the T-switch, a side | 7 fF | 5.32 fF at typical | 6.43, 6.51 and 6.96 fF at typical, slow and fast | coefficients |
+| resolve at slow | 2 ns | 0.70 and 0.86 ns | 1.17 and 1.37 ns | comparator |
+| offset sigma, 30 samples at typical | 2.2 mV | 2.51 mV | 2.04 mV | offset |
+| systematic offset at the top nodes, no mismatch | | +0.02 mV with the schematic latch | -0.02 mV | model |
+| area from LVS | preamp 2,500, latch 300, C_NS switch 250 um2 | | 2,420, 132 and 143 um2 | LVS |
+
+The schematic's offset sigma comes from the CI run of the revision before the blocks were drawn,
+and its systematic offset from a model run with the drawn preamp and the schematic latch. The
+bench's step for the systematic offset is 0.04 mV.
 
 The shaping row guards the noise-shaping path itself. Its level pairs are chosen so that the
 previous conversion's share lifts the second code of each pair by one (262.80 converts to 263 with
@@ -165,9 +185,9 @@ a -1 dBFS sine on bin 17 at 500 kS/s. Every bin from 1 to 409 (24.96 kHz) except
 as noise and distortion. The bit weights come from the extracted array, so a bridge drawn as three
 units (the planted fault bridge_three_units) makes the LSB half weigh 1.47 times its ideal and
 takes the SNDR to 49.8 dB at typical. Under mismatch each sample's array bench gives that
-sample's weights, and over 30 fixed-seed samples at typical the SNDR lies between 69.30 and
-75.08 dB (the sndr_mismatch row, plain SAR 67.27 to 70.20 dB). doc/corners.md records the same run
-with the larger MIM mismatch of the kit's older model set. The comparator noise is the preamp's whole output noise over
+sample's weights, and over 30 fixed-seed samples at typical the SNDR lies between 69.36 and
+75.44 dB (the sndr_mismatch row). doc/corners.md records the same run with the larger MIM mismatch
+of the kit's older model set, made before the comparator and C_NS switch were drawn. The comparator noise is the preamp's whole output noise over
 its DC gain, an estimate, since ngspice has no periodic noise analysis. The adc bench runs the
 same model on its eight levels with the corner's block figures, without the comparator and kT/C
 noise that a transient does not have, and prints the worst difference from the transistors' codes.
@@ -255,15 +275,16 @@ because it fails as installed. LVS of the drawn blocks is made by signoff with M
 
 ### Run times
 
-Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run. The whole
-`.ci/run` took 1749 s. `make sim` took about 5 minutes of it after a build of a few seconds, because signoff
-extracts the array and simulates the block decks of the agreement figure around the whole-circuit
-deck. In noosar.toml the spec check took 1134 s and the five planted faults 300 s, and the drawn
-array's sign-off took about 20 s. The spec check is bound by the machine's cores: with eight benches
-side by side the adc bench took 6.5 to 7 minutes at a corner, shaping 8, power 7, plainsar 4.5 to
-6, standby 4, wakeup 2.5, the model bench 1 to 1.5 and the flow 4, and the 30 mismatch samples of
-the model and coefficients benches fill the rest. Each bench's `minutes` setting in
-signoff/noosar.toml leaves at least twice the time it took there.
+Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run (commit 8722508).
+The whole `.ci/run` took 1005 s. The builds and `make sim` took about 2.5 minutes of it, because
+signoff extracts the drawn blocks and simulates the block decks of the agreement figure around the
+whole-circuit deck. In noosar.toml the spec check took 600 s and the five planted faults 234 s,
+and each block configuration's sign-off about 15 to 20 s. With eight benches side by side the adc
+bench took about 2.5 minutes at a corner (from its run folder's file times), as did shaping, power,
+plainsar and standby, wakeup 1.3, the flow 1.6 and the model bench under a minute, and the 30
+mismatch samples of the model, offset and coefficients benches fill the rest. Each bench's
+`minutes` setting in signoff/noosar.toml leaves at least twice the time it took in the slower
+runs of the revisions before (6.5 to 8 minutes for the whole-circuit benches).
 
 ## Repository
 

@@ -6,7 +6,8 @@ were made at those crossings, under mismatch and beyond full scale. They are mad
 crossings`, `make mismatch`, `make mimmatch` and `make overrange`, outside CI, with `signoff sim` on the
 extracted array and the schematics of the other blocks. Every figure here comes from those runs
 on the tree that holds the longer top-node switches (doc/failures.md, top-node leakage), unless a
-line says otherwise.
+line says otherwise. None of these records has been made again since the preamp, the latch and the C_NS
+switch were drawn, so they rest on those blocks' schematics.
 
 ## Crossings
 

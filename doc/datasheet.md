@@ -62,8 +62,8 @@ block figures that the model bench measured at the same corner. Corners are typi
 resistors and capacitors low). The margin is taken at the worst corner.
 
 The figures below come from the `signoff run` of `.ci/run` in a clean clone with an empty HOME,
-on the revision whose circuits, benches and logic this page describes (only this page, the README
-and two bench time-outs changed after it). That run simulates every bench at the corners of its rows, and the
+on the revision whose circuits, benches and logic this page describes (commit 8722508; only this
+page and the README changed after it). That run simulates every bench at the corners of its rows, and the
 30-sample rows (offset, residual pole and SNDR under mismatch) at typical. Figures that no row
 holds at a corner (power at slow and fast, standby at fast) come from `signoff sim
 signoff/noosar.toml BENCH --corner CORNER` on the same revision.
@@ -72,38 +72,42 @@ signoff/noosar.toml BENCH --corner CORNER` on the same revision.
 |---|---|---|---|---|---|---|
 | worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
 | worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
-| NTF zero b (coefficients) | 0.46 to 0.54 | 0.507 | 0.513 | 0.507 | 0.027 (slow) | extracted |
-| residual pole abs(b - g a) (coefficients) | 0.05 | 0.010 | 0.014 | 0.011 | 0.036 (slow) | extracted, schematic preamp |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.024 | | | 0.026 | extracted, schematic preamp |
-| middle-node share m = 1 - a - b (coefficients) | | -0.003 | -0.012 | -0.003 | | extracted array, schematic switch |
-| share gain a (coefficients) | | 0.497 | 0.499 | 0.496 | | extracted |
-| ns pair gain g (coefficients) | | 1.000 | 1.000 | 1.000 | | schematic |
-| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.495 | 0.493 | 0.043 (fast) | extracted, whole circuit |
+| NTF zero b (coefficients) | 0.46 to 0.54 | 0.510 | 0.516 | 0.510 | 0.024 (slow) | extracted |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.012 | 0.016 | 0.013 | 0.034 (slow) | extracted |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | 0.025 | extracted |
+| middle-node share m = 1 - a - b (coefficients) | | -0.008 | -0.015 | -0.007 | | extracted |
+| middle-node capacitance, a side (coefficients) | 7 fF | 6.43 fF | 6.51 fF | 6.96 fF | 0.04 fF (fast) | extracted switch |
+| share gain a (coefficients) | | 0.498 | 0.500 | 0.497 | | extracted |
+| ns pair gain g (coefficients) | 1.000 +/- 0.01 | 1.000 | 1.000 | 1.000 | 0.010 | extracted preamp |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.494 | 0.495 | 0.044 (slow) | extracted, whole circuit |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | | extracted, whole circuit |
-| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.166 V | 0.096 V | 0.134 V (slow) | extracted, whole circuit |
-| top range over the run (adc) | | 0.016 to 1.783 V | -0.041 to 1.786 V | 0.082 to 2.076 V | | extracted, whole circuit |
-| bottom-plate range over the run, a driven node (adc) | | -0.48 to 1.83 V | -0.52 to 1.82 V | -0.44 to 1.84 V | | extracted, whole circuit |
-| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00015 LSB | 0.25 LSB | extracted |
-| resolve time of 0.5 LSB (comparator) | 25 ns | | 0.68 ns at -40 C, 0.85 ns at 125 C | | 24.1 ns | schematic |
-| comparator offset sigma, 30 samples (offset) | 4 mV | 2.51 mV | | | 1.49 mV | schematic |
-| comparator input noise, an estimate from .noise (model) | | 0.33 mV | 0.27 mV | 0.41 mV | | schematic |
-| total power (power) | 150 uW | 48.0 uW | | | 102 uW | extracted, logic on the kit's cell netlists |
-| standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | 0.80 uW | schematic core, logic on the kit's cell netlists |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.160 V | 0.093 V | 0.140 V (slow) | extracted, whole circuit |
+| top range over the run (adc) | | 0.027 to 1.775 V | -0.029 to 1.780 V | 0.092 to 2.073 V | | extracted, whole circuit |
+| bottom-plate range over the run, a driven node (adc) | | -0.48 to 1.82 V | -0.51 to 1.82 V | -0.43 to 1.83 V | | extracted, whole circuit |
+| C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00008 LSB | 0.25 LSB | extracted |
+| resolve time of 0.5 LSB (comparator) | 25 ns | | 1.17 ns at -40 C, 1.37 ns at 125 C | | 23.6 ns | extracted |
+| preamp output capacitance, outp and outn (comparator) | within 1 fF | | 44.91 and 44.87 fF at -40 C | | 0.95 fF | extracted preamp and latch |
+| comparator offset sigma, 30 samples (offset) | 4 mV | 2.04 mV | | | 1.96 mV | extracted |
+| comparator input noise, an estimate from .noise (model) | | 0.27 mV | 0.23 mV | 0.34 mV | | extracted preamp |
+| total power (power) | 150 uW | 48.4 uW | | | 102 uW | extracted, logic on the kit's cell netlists |
+| standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | 0.80 uW | extracted, logic on the kit's cell netlists |
 | worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | 1.40 LSB | extracted, whole circuit |
-| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.03 dB | 75.59 dB | 74.22 dB | 8.22 dB (fast) | model |
-| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.30 dB | | | 3.30 dB | model with each sample's block figures |
-| in-band SNDR, stretch (model) | 70 dB | 75.03 dB | 75.59 dB | 74.22 dB | 4.22 dB (fast) | model |
-| SNR gain of shaping, stretch (model) | 4 dB | 5.15 dB | 5.26 dB | 5.29 dB | 1.15 dB (typical) | model |
-| in-band SNDR with ns_en low (model) | | 69.96 dB | 70.36 dB | 69.23 dB | | model |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.49 dB | 76.03 dB | 74.69 dB | 8.69 dB (fast) | model |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.36 dB | | | 3.36 dB | model with each sample's block figures |
+| in-band SNDR, stretch (model) | 70 dB | 75.49 dB | 76.03 dB | 74.69 dB | 4.69 dB (fast) | model |
+| SNR gain of shaping, stretch (model) | 4 dB | 5.39 dB | 5.43 dB | 5.18 dB | 1.18 dB (fast) | model |
+| in-band SNDR with ns_en low (model) | | 70.24 dB | 70.67 dB | 69.69 dB | | model |
 | model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted whole circuit |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | | extracted, whole circuit |
 | codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | | extracted, whole circuit |
-| topl range over the run (adc) | | 0.145 to 1.338 V | 0.142 to 1.338 V | 0.148 to 1.337 V | | extracted, whole circuit |
+| topl range over the run (adc) | | 0.146 to 1.338 V | 0.142 to 1.338 V | 0.148 to 1.337 V | | extracted, whole circuit |
 | logic testbench failures (logic) | 0 | 0 | | | | RTL with the model's analog core |
 | unknown outputs after reset (logic) | 0 | 0 | | | | RTL and gate netlist in Icarus |
 | routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | | stock OpenROAD flow on sky130hd |
 | worst setup or hold slack, 5 % derate (flow) | 0 ns | | 0.89 ns | 0.26 ns | 0.26 ns | routed sar_ctrl with its SPEF |
-| NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | 0.038 | extracted |
+| NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | 0.038 | extracted array |
+| resolve time at an attenuation of 0.88 (comparator, comparator.toml) | 25 ns | | 1.19 ns at -40 C, 1.38 ns at 125 C | | 23.6 ns | extracted preamp and latch |
+| C_NS droop at an attenuation of 0.88 (droop, ns_switch.toml) | 0.25 LSB | | | 0.00008 LSB | 0.25 LSB | extracted switch, array, preamp and latch |
 
 The flow's slow and fast columns are the kit's nearest Liberty views (ss at 1.60 V and -40 C, ff at
 1.95 V and 100 C), because the kit has none at 1.62 V, 1.98 V or 125 C. The model is held to the
@@ -114,29 +118,32 @@ that noise the model differs by one code at most (model_noisy_error_lsb 1 at eve
 
 | Part | Area | Source |
 |---|---|---|
-| CDAC array with C_NS and its dummy ring, both sides | 14,236 um2 | drawn, passes DRC and LVS (cdac_array.toml) |
+| CDAC array with C_NS and its dummy ring, both sides | 14,236 um2 | drawn, LVS of cdac_array.toml |
+| preamplifier | 2,420 um2 | drawn, LVS of comparator.toml |
+| latch | 132 um2 | drawn, LVS of comparator.toml |
+| C_NS switch, both sides | 143 um2 | drawn, LVS of ns_switch.toml |
 | sar_ctrl | 4,519 um2 (core 4,029 um2) | die of the stock flow's routed block (flow bench) |
-| sampler, drivers, C_NS switch, preamplifier and latch | about 2,500 um2 | an estimate, not drawn |
-| whole converter | about 21,000 um2 | an estimate |
+| sampler and drivers | about 1,200 um2 | an estimate, not drawn |
+| whole converter | about 23,000 um2 | an estimate, the blocks' sum before routing between them |
 
-The estimate for the undrawn analog blocks counts the preamplifier's two input pairs (about
-520 um2 of gate) and its three poly resistors (650 um of 0.35 um poly) at about twice their own
-area once drawn, and about 500 um2 for the switches, drivers and latch.
+The estimate for the sampler and drivers takes the drawn C_NS switch, whose 16 LVT devices take
+143 um2, at about 9 um2 a device for their 138 devices (50 in the sampler's gates and switches,
+88 in the 22 tri-state inverters).
 
 ## Power
 
 | Supply | Power at typical |
 |---|---|
-| VDD, analog core and its kit-cell interface | 34.7 uW |
+| VDD, analog core and its kit-cell interface | 35.0 uW |
 | VREF | 2.6 uW |
 | VCM | 0.0 uW |
 | VDD, sar_ctrl on sky130_fd_sc_hd cells | 10.7 uW |
-| total | 48.0 uW |
+| total | 48.4 uW |
 
 The power bench adds the analog supplies of a whole-circuit run over two conversions to a run of
 sar_ctrl alone on the kit's transistor netlists for one conversion with the same decisions
 replayed (`signoff sim signoff/noosar.toml power --corner typical`). At fast the same bench gives
-73.7 uW and at slow 33.5 uW. The preamplifier takes most of the analog figure (18 uA at typical).
+74.2 uW and at slow 33.8 uW. The preamplifier takes most of the analog figure (18 uA at typical).
 
 ## Power-down
 
@@ -160,7 +167,7 @@ decision taken on a bias still ramping would cost more than 2 LSB.
 | Wake-up figure (wakeup bench) | typical | slow | fast |
 |---|---|---|---|
 | worst code error of the three conversions (row: 2 LSB) | 0.60 LSB | 0.60 LSB | 0.60 LSB |
-| tail bias at 97 % after en rises | 238 ns | 278 ns | 209 ns |
+| tail bias at 97 % after en rises | 253 ns | 295 ns | 222 ns |
 | first sampling instant after en rises | 596 ns | 596 ns | 596 ns |
 
 ## Noise and SNDR
@@ -175,27 +182,29 @@ except the signal counts as noise and distortion.
 
 | Figure at its corner (model bench) | typical | slow | fast |
 |---|---|---|---|
-| comparator noise at the top node, an estimate | 0.33 mV | 0.27 mV | 0.41 mV |
+| comparator noise at the top node, an estimate | 0.27 mV | 0.23 mV | 0.34 mV |
 | sampling kT/C, differential | 0.084 mV | 0.069 mV | 0.104 mV |
 | sharing kT/C on C_NS, differential | 0.058 mV | 0.048 mV | 0.072 mV |
-| top-node attenuation | 0.920 | 0.926 | 0.915 |
-| C_NS leakage over one period | 0.0006 % | 0.0006 % | 0.031 % |
-| SNDR, ns_en high | 75.03 dB | 75.59 dB | 74.22 dB |
-| SNR, ns_en high | 75.54 dB | 76.05 dB | 74.98 dB |
-| SNDR, ns_en low | 69.96 dB | 70.36 dB | 69.23 dB |
+| top-node attenuation | 0.917 | 0.923 | 0.910 |
+| C_NS leakage over one period | 0.0011 % | 0.0009 % | 0.016 % |
+| SNDR, ns_en high | 75.49 dB | 76.03 dB | 74.69 dB |
+| SNR, ns_en high | 76.08 dB | 76.58 dB | 75.40 dB |
+| SNDR, ns_en low | 70.24 dB | 70.67 dB | 69.69 dB |
 
 The comparator noise is the preamplifier's whole output noise divided by its DC gain, because
 ngspice has no periodic noise analysis. The latch's own noise is left out. The SNDR figures are
 therefore estimates of the noise and exact for the model's weights and coefficients.
 
 Under mismatch each sample's array bench gives that sample's bit weights to the model. Over 30
-fixed-seed samples at typical (the sndr_mismatch row) the SNDR lies between 69.30 and 75.08 dB.
-A `signoff sim signoff/noosar.toml model --corner typical --samples 30` run outside CI, which gave
-the same SNDR range, put the plain SAR between 67.27 and 70.20 dB and the SNR between 75.21 and
-76.14 dB, so the spread is distortion from the weights. These figures rest on the MIM mismatch of the kit's combined models,
+fixed-seed samples at typical (the sndr_mismatch row) the SNDR lies between 69.36 and 75.44 dB.
+On the revision before the comparator and C_NS switch were drawn, where the same row gave 69.30 to
+75.08 dB, a `signoff sim signoff/noosar.toml model --corner typical --samples 30` run outside CI put
+the plain SAR between 67.27 and 70.20 dB and the SNR between 75.21 and 76.14 dB, so the spread is
+distortion from the weights. These figures rest on the MIM mismatch of the kit's combined models,
 which signoff uses (0.47 %um, 0.12 % for a 4 x 4 um unit). The kit's older ngspice model set gives
-2.8 %um. With the MIM matching scaled to that figure (`make mimmatch`, doc/corners.md) the same 30
-samples give 54.52 to 72.56 dB with a median of 62.72 dB, and 23 of them miss 66 dB. The row
+2.8 %um. With the MIM matching scaled to that figure (`make mimmatch`, doc/corners.md, run on the
+revision before the drawn comparator and switch and not repeated since) the same 30 samples give
+54.52 to 72.56 dB with a median of 62.72 dB, and 23 of them miss 66 dB. The row
 holds the combined models' figure.
 
 ![Model output spectrum at typical](spectrum.png)
@@ -217,20 +226,24 @@ Ten fixed-seed mismatch samples of the whole circuit at typical stay within 1.90
 level, with the comparator's offset as the larger part (doc/corners.md). The common shift of the
 codes against the ideal loop, which stands for the converter's offset, lies between -0.63 and
 +1.13 LSB, and the rest between 0 and 1.0 LSB. Those samples were run on an earlier revision, before
-the power-down devices and the synchronisers. The comparator offset sigma is 2.51 mV at the top
-node on this revision, 1.16 LSB there. It read 1.99 mV before the preamplifier gained its
-power-down devices, which change the fixed-seed draws of every device, and 30 samples estimate a
+the power-down devices, the synchronisers and the drawn comparator. The comparator offset sigma is
+2.04 mV at the top node on this revision with the drawn preamp and latch, 0.94 LSB there. It read
+2.51 mV on their schematics and 1.99 mV before the preamplifier gained its power-down devices.
+Each change of the netlist changes the fixed-seed draws of every device, and 30 samples estimate a
 sigma only to about 13 %.
 
 The adc, coefficients, comparator and droop benches pass at every crossing of the ranges (ss at
-125 C and at 1.98 V, ff at -40 C and at 1.62 V), with the typical codes and 0.70 LSB at worst. Levels
+125 C and at 1.98 V, ff at -40 C and at 1.62 V), with the typical codes and 0.70 LSB at worst, on
+the revision before the drawn comparator and switch (`make crossings`, not repeated since; the
+ff, 1.62 V, 125 C crossing is a row and was run on this revision). Levels
 near codes 31 and 992 at ff, 1.62 V, 125 C convert within 0.60 LSB with topl between 0.015 and
 1.393 V. The ff, 1.62 V, 125 C case first lost two codes to the top-node switches' leakage, which
 longer channels mended (doc/failures.md), and it is now a project row.
 
 After +1.1 or -1.1 of full scale the code clips at 1023 or 0, and the next conversion is about
 26 LSB off, because C_NS carries half of the large residue. The second conversion after the
-overrange is within 1 LSB again. topl stays within 0.098 to 1.385 V.
+overrange is within 1 LSB again. topl stays within 0.098 to 1.385 V (`make overrange` on the
+revision before the drawn comparator and switch, not repeated since).
 
 ## Layout
 
@@ -239,3 +252,33 @@ overrange is within 1 LSB again. topl stays within 0.098 to 1.385 V.
 The array holds 16 x 24 unit slots of 4 x 4 um cap_mim_m3_1 with one ring of dummies. The MSB
 half of each side is point-symmetric about its centre, top straps run on metal4 with one metal5
 line over every unit row, and bottom plates leave on metal2 at the lower edge.
+
+![Preamplifier, latch and C_NS switch](blocks.png)
+
+The preamplifier (left), the latch (middle) and the C_NS switch (right) are drawn by
+layout/preamp.tcl, latch.tcl and ns_switch.tcl from the kit's MOS and res_high_po generators, with
+explicit wires. In the preamplifier the four input devices are split into 16 fingers of W 4 um in
+one common-centroid row between two dummies, main and ns fingers alternating, and the twelve tail
+units and two bias diodes sit in a second common-centroid row. The loads are two matched snakes
+between dummy strips, beside the bias resistor with its power-down switch and clamp. The outputs
+swap tracks at the centre line with a tail track between them, so they carry equal metal and
+little coupling. The latch is mirror-symmetric about its vertical axis, and each pair of nets that
+crosses the axis swaps tracks there. The C_NS switch is one side and its mirror image, with each
+middle node on one line of local interconnect and no metal.
+
+| Layout figure | Budget | Schematic | Extracted | Bench |
+|---|---|---|---|---|
+| g, ns pair against main pair | 1.000 +/- 0.01 | 1.000 at every corner | 1.000 at every corner | coefficients |
+| outp and outn capacitance, slow, -40 C | within 1 fF | 32.27 and 32.31 fF | 44.91 and 44.87 fF | comparator |
+| middle node of the T-switch, a side | 7 fF | 5.32 fF at typical | 6.43, 6.51 and 6.96 fF at typical, slow and fast | coefficients |
+| resolve at slow | 2 ns | 0.70 and 0.86 ns | 1.17 and 1.37 ns | comparator |
+| offset sigma, 30 samples at typical | 2.2 mV | 2.51 mV | 2.04 mV | offset |
+| systematic offset at the top nodes, no mismatch | | +0.02 mV with the schematic latch | -0.02 mV | model |
+| area from LVS | preamp 2,500, latch 300, switch 250 um2 | | 2,420, 132 and 143 um2 | LVS |
+
+The extracted figures come from the CI run above, and the schematic ones from `signoff sim
+signoff/noosar.toml BENCH --corner CORNER --schematic` on the same revision, except the offset
+sigma, which is the CI run's of the revision before the blocks were drawn, and the systematic
+offset, which is a model run with the drawn preamp and the schematic latch. The systematic offset
+is read in steps of 0.04 mV. The resolve time grows with the wiring that the preamp's outputs and
+the latch's nodes gain, and stays far inside the 25 ns row.
