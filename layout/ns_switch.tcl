@@ -20,11 +20,6 @@ source [file join [file dirname [file normalize [info script]]] .. scripts magic
 
 # Drawing helpers
 
-proc draw_box {x1 y1 x2 y2} {
-    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
-        [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
-}
-
 # Contacts are painted last, after every wire, so that no wire paints over one
 set cuts {}
 

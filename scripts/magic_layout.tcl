@@ -4,9 +4,13 @@ proc iu {um} {
     return [expr {round($um * 200)}]
 }
 
-proc draw {layer x1 y1 x2 y2} {
+proc draw_box {x1 y1 x2 y2} {
     box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
         [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    draw_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
