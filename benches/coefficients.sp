@@ -49,19 +49,14 @@ xdn7 step12_in 0 0 vdd vdd bn7 sky130_fd_sc_hd__inv_2
 xdn6 step1_in 0 0 vdd vdd bn6 sky130_fd_sc_hd__inv_1
 xdn5 step2_in 0 0 vdd vdd bn5 sky130_fd_sc_hd__inv_1
 
-* top reset to vref and topl reset to vcm, LVT switches like the sampler's
-xrtp top_p smp_top_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtn top_n smp_top_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrlpn topl_p smp_top vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrlpp topl_p smp_top_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrlnn topl_n smp_top vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrlnp topl_n smp_top_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sampler: its top and topl switches reset top and topl, its bottom gates stay open
+* The plates it would sample are driven above, so its input sits at vcm.
+xsmpbot 0 0 0 vdd vdd smp_bot sky130_fd_sc_hd__buf_1
+xsmpboti 0 0 0 vdd vdd smp_bot_b sky130_fd_sc_hd__inv_1
+xsampler vcm vcm vref vcm top_p top_n topl_p topl_n
++ 0 0 bp7 bp6 bp5 0 0 0 0 0 0
++ 0 0 bn7 bn6 bn5 0 0 0 0 0 0
++ smp_top smp_top_b smp_bot smp_bot_b vdd 0 sampler
 
 * array, static plates on vss
 xarray top_p top_n topl_p topl_n ns_p ns_n
