@@ -4,33 +4,33 @@
 * Pull-ups are LVT because vref gives only 1.2 V of drive, about the standard PMOS threshold at slow.
 * PMOS wells sit on vdd because the plates follow the input up to 1.5 V while the driver is off.
 
-* 16 units (550 fF): two W 4 LVT PMOS in series are about 5 kohm at slow, tau 3 ns,
-* so the MSB settles to a tenth of an LSB well inside the 62 ns before the latch fires
+* 16 units (550 fF): two W 8 LVT PMOS in series, because a pull-up from 0 V to vref at slow
+* settled the bit 7 trial to only 0.12 LSB in 31 ns at half this width (settling bench)
 .subckt cdac_drv16 in out en en_b vref vdd vss
-xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.56 as=1.16 pd=0.28 ps=8.58
-xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=0.56 pd=8.58 ps=0.28
+xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.12 as=2.32 pd=0.28 ps=16.58
+xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=1.12 pd=16.58 ps=0.28
 xni out in ne vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=0.28
 xne ne en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=0.28 ps=4.58
 .ends cdac_drv16
 
 .subckt cdac_drv8 in out en en_b vref vdd vss
-xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.28 as=0.58 pd=0.28 ps=4.58
-xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.28 pd=4.58 ps=0.28
+xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=0.56 as=1.16 pd=0.28 ps=8.58
+xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=0.56 pd=8.58 ps=0.28
 xni out in ne vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=0.28
 xne ne en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=0.28 ps=2.58
 .ends cdac_drv8
 
 .subckt cdac_drv4 in out en en_b vref vdd vss
-xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.14 as=0.29 pd=0.28 ps=2.58
-xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.14 pd=2.58 ps=0.28
+xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.28 as=0.58 pd=0.28 ps=4.58
+xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.28 pd=4.58 ps=0.28
 xni out in ne vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.07 pd=1.58 ps=0.28
 xne ne en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.145 pd=0.28 ps=1.58
 .ends cdac_drv4
 
 * 2 units and less: minimum devices
 .subckt cdac_drvmin in out en en_b vref vdd vss
-xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.07 as=0.145 pd=0.28 ps=1.58
-xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.07 pd=1.58 ps=0.28
+xpe pe en_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.14 as=0.29 pd=0.28 ps=2.58
+xpi out in pe vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.14 pd=2.58 ps=0.28
 xni out in ne vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.28
 xne ne en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.28 ps=1.42
 .ends cdac_drvmin
