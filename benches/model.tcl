@@ -41,7 +41,7 @@ set amplitude [expr {512 * pow(10, -1 / 20.0)}]
 set seed 1
 
 # Block parameters
-if {[catch {model_params::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} params]} {
+if {[catch {model_params::measure $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) compared} params]} {
     fail $params
 }
 foreach name {gamma a b g coupling leak offset noise ktc_sample ktc_share dac_offset
@@ -50,6 +50,17 @@ foreach name {gamma a b g coupling leak offset noise ktc_sample ktc_share dac_of
         fail "no value for $name"
     }
     puts [format "%s = %.6g" $name [dict get $params $name]]
+}
+
+# The array bench's weights beside the stepped ones that the model takes
+foreach suffix {array delta_lsb} {
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        set name w${bit}_$suffix
+        if {![dict exists $compared $name]} {
+            fail "no value for $name"
+        }
+        puts [format "%s = %.6g" $name [dict get $compared $name]]
+    }
 }
 if {$model_params::mim_matching ne ""} {
     puts "mim_matching_pct_um = $model_params::mim_matching"

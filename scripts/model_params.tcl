@@ -244,8 +244,50 @@ proc model_params::array {folder header netlist gamma vref vcm temp} {
     return $result
 }
 
+# Bit weights w9 to w0 in LSB from the differential top step of each bit as its code rises
+# (benches/weights.sp), scaled so that the eleven weights sum to 1024. The termination's driver
+# input is tied in the cell, so it has no step of its own. It is one unit on topl, as bit 0 is,
+# and takes bit 0's step.
+proc model_params::step_weights {steps} {
+    set total 0.0
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        if {![dict exists $steps step$bit]} {
+            error "no step of bit $bit"
+        }
+        set step [dict get $steps step$bit]
+        if {![string is double -strict $step]} {
+            error "the step of bit $bit is not a number: '$step'"
+        }
+        if {$step <= 0} {
+            error "the step of bit $bit is not positive: $step"
+        }
+        set total [expr {$total + $step}]
+    }
+    set total [expr {$total + [dict get $steps step0]}]
+
+    set weights [dict create]
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        dict set weights w$bit [expr {1024.0 * [dict get $steps step$bit] / $total}]
+    }
+    return $weights
+}
+
+# Bit weights from a step of each driver's input on the sampler, drivers and array, so that
+# any coupling from a net that moves with the code onto top is in them
+proc model_params::weights {folder header netlist} {
+    set wanted {step9 step8 step7 step6 step5 step4 step3 step2 step1 step0}
+    set values [simulate $folder weights [deck "model: weights" $header $netlist benches/weights.sp] $wanted]
+    set steps [dict create]
+    foreach key $wanted {
+        dict set steps $key [dict get $values $key]
+    }
+    return [step_weights $steps]
+}
+
 # Every plusarg of noosar_analog but the seed
-proc model_params::measure {folder header netlist} {
+# The model takes its bit weights from the weights bench. With compared set, the array bench's
+# weights go into that variable beside each bit's difference from them (w9_array, w9_delta_lsb).
+proc model_params::measure {folder header netlist {compared {}}} {
     foreach name {SIGNOFF_TEMP SIGNOFF_VCM} {
         if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
             error "$name is not set to a number"
@@ -257,5 +299,20 @@ proc model_params::measure {folder header netlist} {
     set params [dict merge $params [noise $folder $header $netlist]]
     set params [dict merge $params [array $folder $header $netlist [dict get $params gamma] \
         [dict get $params vref] $::env(SIGNOFF_VCM) $::env(SIGNOFF_TEMP)]]
+
+    set stepped [weights $folder $header $netlist]
+    set comparison [dict create]
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        dict set comparison w${bit}_array [dict get $params w$bit]
+    }
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        dict set comparison w${bit}_delta_lsb \
+            [expr {[dict get $stepped w$bit] - [dict get $params w$bit]}]
+    }
+    set params [dict merge $params $stepped]
+    if {$compared ne ""} {
+        upvar 1 $compared reference
+        set reference $comparison
+    }
     return $params
 }

@@ -103,6 +103,80 @@ test loads-other-model {a load of another resistor model fails} -body {
     model_params::load_paths [string map {{outn vss sky130_fd_pr__res_high_po} {outn vss sky130_fd_pr__res_high_poly}} $schematic_preamp]
 } -returnCodes error -match glob -result {*outn*no known noise source*}
 
+# Bit weights from the weights bench's steps
+# One LSB at top is 2 mV here, so ideal steps are 2^k of it.
+proc ideal_steps {} {
+    set steps [dict create]
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        dict set steps step$bit [expr {2e-3 * (1 << $bit)}]
+    }
+    return $steps
+}
+
+proc rounded {weights} {
+    set result {}
+    dict for {name value} $weights {
+        lappend result $name [format %.4f $value]
+    }
+    return $result
+}
+
+test weights-ideal {binary steps give binary weights that sum to 1024 with the termination} -body {
+    rounded [model_params::step_weights [ideal_steps]]
+} -result {w9 512.0000 w8 256.0000 w7 128.0000 w6 64.0000 w5 32.0000 w4 16.0000 w3 8.0000 w2 4.0000 w1 2.0000 w0 1.0000}
+
+test weights-scale {the weights do not depend on the top's attenuation} -body {
+    set steps [dict map {name step} [ideal_steps] {expr {0.87 * $step}}]
+    rounded [model_params::step_weights $steps]
+} -result {w9 512.0000 w8 256.0000 w7 128.0000 w6 64.0000 w5 32.0000 w4 16.0000 w3 8.0000 w2 4.0000 w1 2.0000 w0 1.0000}
+
+# A bit 6 of twice its size takes its share of the 1024 from every other bit.
+test weights-doubled {a doubled bit 6 is plain in its weight} -body {
+    set steps [ideal_steps]
+    dict set steps step6 [expr {2 * [dict get $steps step6]}]
+    rounded [model_params::step_weights $steps]
+} -result {w9 481.8824 w8 240.9412 w7 120.4706 w6 120.4706 w5 30.1176 w4 15.0588 w3 7.5294 w2 3.7647 w1 1.8824 w0 0.9412}
+
+# Bit 0 also stands for the termination, so its error counts twice in the sum.
+test weights-doubled-lsb {a doubled bit 0 doubles its weight} -body {
+    set steps [ideal_steps]
+    dict set steps step0 [expr {2 * [dict get $steps step0]}]
+    format %.4f [dict get [model_params::step_weights $steps] w0]
+} -result 1.9961
+
+test weights-small {a step 0.1 LSB short shows in its weight} -body {
+    set steps [ideal_steps]
+    dict set steps step7 [expr {[dict get $steps step7] - 0.2e-3}]
+    format %.3f [expr {[dict get [model_params::step_weights $steps] w7] - 128}]
+} -result -0.088
+
+# missing, garbled and non-positive steps
+test weights-swapped {bit 6 turned round fails} -body {
+    set steps [ideal_steps]
+    dict set steps step6 [expr {-[dict get $steps step6]}]
+    model_params::step_weights $steps
+} -returnCodes error -result {the step of bit 6 is not positive: -0.128}
+
+test weights-zero {a bit that did not move fails} -body {
+    set steps [ideal_steps]
+    dict set steps step3 0.0
+    model_params::step_weights $steps
+} -returnCodes error -result {the step of bit 3 is not positive: 0.0}
+
+test weights-missing {a missing bit fails} -body {
+    model_params::step_weights [dict remove [ideal_steps] step2]
+} -returnCodes error -result {no step of bit 2}
+
+test weights-garbled {a step that is no number fails} -body {
+    set steps [ideal_steps]
+    dict set steps step9 1.02x
+    model_params::step_weights $steps
+} -returnCodes error -result {the step of bit 9 is not a number: '1.02x'}
+
+test weights-empty {no steps at all fails} -body {
+    model_params::step_weights {}
+} -returnCodes error -result {no step of bit 9}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -338,3 +338,17 @@ net's vias, and clk runs on local interconnect clear of the crossings. One cross
 cannot be mirrored, so set_b's tabs were trimmed against it on the model bench's offset. The
 offset is then -0.02 mV (the bench's step is 0.04 mV), drain_p and drain_n lie 0.008 fF apart,
 and the plainsar bench converts all eight codes at typical.
+
+## Plate settling at slow with the first driver sizes
+
+The settling bench (benches/settling.sp, `signoff sim` at slow on the schematic drivers and
+sampler) left top 0.117 LSB from its final value 31 ns after the bit 7 trial, against the 0.1 LSB
+of the settling row, while the bit 9 trial was at 0.006 LSB. The waveforms showed every pull-down
+done within about 5 ns and every pull-up from 0 V to vref with a time constant near 4.6 ns after
+a 5 ns delay. The bit 7 trial is the hard one, because bit 8 drops while bit 7 rises, so on each
+side one plate falls quickly and the other climbs slowly through a two-PMOS stack with only 1.2 V
+of gate drive.
+
+Fix: every pull-up pair of cells/cdac_driver.spice is twice as wide (W 8, 4, 2 and 1 for the
+16, 8, 4 and 2-unit drivers), with the junctions scaled. The same bench then gave 0.0135 LSB for
+bit 7, 0.005 for bit 6 and 0.0006 for bit 9 at slow.
