@@ -96,28 +96,36 @@ if {[catch {deck::run $folder standby_analog $deck} analog_log]} {
 
 # Logic deck
 # sar_ctrl alone on the kit's cells, with its clock buffer, en low from the start and rst_n high.
-# Its outputs are loaded as in adc_core, and the loads sit on their own supply.
+# Its outputs are loaded as in adc_core, and the loads sit on their own supply. It runs once with
+# the clock running and once with the clock held low.
 set outputs {smp_top smp_bot drv_en dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
              share ns_clr cmp_en data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid}
-set lines [list "noosar standby: sar_ctrl on the kit's cells with en low" \
-    ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$kit\"" ".include \"$logic\"" "" \
-    "vlogic vdd_logic 0 {vdd}" "vload vdd_load 0 {vdd}" \
-    "vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)" "rclk clksrc clk_pad 50" \
-    "xclock clk_pad 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_2" \
-    "vrst rstsrc 0 {vdd}" "rrst rstsrc rst_n 50" "vensrc ensrc 0 0" "ren ensrc en 50" \
-    "vnsen nsensrc 0 {vdd}" "rnsen nsensrc ns_en 50" \
-    "vdecision decision 0 0" "xdecision decision 0 0 vdd_load vdd_load dcmp sky130_fd_sc_hd__inv_1" "" \
-    "xlogic clk rst_n en ns_en dcmp [join $outputs " "] vdd_logic 0 sar_ctrl_hd"]
-foreach output $outputs {
-    lappend lines "xload_$output $output 0 0 vdd_load vdd_load load_$output sky130_fd_sc_hd__buf_2"
+proc logic_deck {title clock} {
+    global env kit logic outputs
+    set lines [list "noosar standby: sar_ctrl on the kit's cells with en low, $title" \
+        ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$kit\"" ".include \"$logic\"" "" \
+        "vlogic vdd_logic 0 {vdd}" "vload vdd_load 0 {vdd}" \
+        "vclk clksrc 0 $clock" "rclk clksrc clk_pad 50" \
+        "xclock clk_pad 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_2" \
+        "vrst rstsrc 0 {vdd}" "rrst rstsrc rst_n 50" "vensrc ensrc 0 0" "ren ensrc en 50" \
+        "vnsen nsensrc 0 {vdd}" "rnsen nsensrc ns_en 50" \
+        "vdecision decision 0 0" "xdecision decision 0 0 vdd_load vdd_load dcmp sky130_fd_sc_hd__inv_1" "" \
+        "xlogic clk rst_n en ns_en dcmp [join $outputs " "] vdd_logic 0 sar_ctrl_hd"]
+    foreach output $outputs {
+        lappend lines "xload_$output $output 0 0 vdd_load vdd_load load_$output sky130_fd_sc_hd__buf_2"
+    }
+    lappend lines "" ".control" "set num_threads=1" "save i(vlogic) vdd_logic smp_top valid" "tran 1n 2.5u" \
+        "meas tran logic_current avg i(vlogic) from=0.5u to=2.5u" \
+        "meas tran logic_level avg v(vdd_logic) from=0.5u to=2.5u" \
+        "meas tran logic_sampling_level min v(smp_top) from=0.5u to=2.5u" \
+        "meas tran logic_valid_level max v(valid) from=0.5u to=2.5u" ".endc" ".end"
+    return [join $lines \n]\n
 }
-lappend lines "" ".control" "set num_threads=1" "save i(vlogic) vdd_logic smp_top valid" "tran 1n 2.5u" \
-    "meas tran logic_current avg i(vlogic) from=0.5u to=2.5u" \
-    "meas tran logic_level avg v(vdd_logic) from=0.5u to=2.5u" \
-    "meas tran logic_sampling_level min v(smp_top) from=0.5u to=2.5u" \
-    "meas tran logic_valid_level max v(valid) from=0.5u to=2.5u" ".endc" ".end"
-if {[catch {deck::run $folder standby_logic [join $lines \n]\n} logic_log]} {
+if {[catch {deck::run $folder standby_logic [logic_deck "clock running" "pulse(0 {vdd} 0 1n 1n 61.5n 125n)"]} logic_log]} {
     fail $logic_log
+}
+if {[catch {deck::run $folder standby_logic_held [logic_deck "clock held low" "0"]} held_log]} {
+    fail $held_log
 }
 
 # The state must be power-down with a resolved latch, or the figure means nothing.
@@ -139,6 +147,21 @@ if {[catch {
         }
     }
     set parts [standby_power::parts $values]
+
+    # The held run's logic in place of the running one's; the analog core's share of the clock
+    # (the latch-clock nor2's input) stays in, so this figure is a bound.
+    set held_values [standby_power::values "$analog_log\n$held_log"]
+    foreach name {logic_sampling_level logic_valid_level} {
+        if {![dict exists $held_values $name]} {
+            error "measure $name found nothing with the clock held"
+        }
+    }
+    foreach {name high} {logic_sampling_level 1 logic_valid_level 0} {
+        if {([dict get $held_values $name] > $half) != $high} {
+            error "$name is [dict get $held_values $name] V with the clock held, so the logic is not in its power-down state"
+        }
+    }
+    set held_parts [standby_power::parts $held_values]
 } message]} {
     fail $message
 }
@@ -146,3 +169,5 @@ puts [format "preamp_drop_v = %.4f" [dict get $values preamp_drop]]
 foreach name {vdd_uw vref_uw vcm_uw logic_uw analog_uw total_uw} {
     puts [format "%s = %.5f" $name [dict get $parts $name]]
 }
+puts [format "logic_clock_held_uw = %.5f" [dict get $held_parts logic_uw]]
+puts [format "total_clock_held_uw = %.5f" [dict get $held_parts total_uw]]
