@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 # (doc/failures.md), so new heap memory is filled with a byte that is no valid logic value.
 export MALLOC_PERTURB_ := 165
 
-.PHONY: all rtl model layout plots sim test unit signoff clean mismatch crossings overrange mimmatch
+.PHONY: all rtl model layout plots sim test unit signoff clean mismatch crossings overrange mimmatch modelmismatch
 
 all: rtl model layout
 
@@ -43,7 +43,7 @@ build/model/model_run.vvp: model/model_run.sv model/noosar_model.sv rtl/sar_ctrl
 	mkdir -p build/model
 	iverilog -g2012 -s model_run -o $@ $^ $(HD_MODELS)
 
-# CDAC array, preamplifier, latch and C_NS switch, drawn from the kit's generators
+# Every analog leaf, drawn from the kit's generators
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
@@ -55,7 +55,8 @@ build/layout/%.gds: layout/%.tcl scripts/magic_layout.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 
-# Pictures in doc/: cdac_array.png and blocks.png (preamp, latch and ns_switch) are drawn by
+# Pictures in doc/: cdac_array.png and blocks.png (preamp, latch, ns_switch, sampler and
+# cdac_driver) are drawn by
 # scripts/layout_png.py from the built GDS, and spectrum.png and share.png by scripts/plots.tcl
 # from a model and adc run at typical
 plots: rtl model doc/cdac_array.png doc/blocks.png
@@ -66,7 +67,8 @@ plots: rtl model doc/cdac_array.png doc/blocks.png
 doc/cdac_array.png: build/layout/cdac_array.gds scripts/layout_png.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $@ $<
 
-BLOCKS_GDS := build/layout/preamp.gds build/layout/latch.gds build/layout/ns_switch.gds
+BLOCKS_GDS := build/layout/preamp.gds build/layout/latch.gds build/layout/ns_switch.gds \
+	build/layout/sampler.gds build/layout/cdac_driver.gds
 doc/blocks.png: $(BLOCKS_GDS) scripts/layout_png.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py $@ $(BLOCKS_GDS)
 
@@ -95,6 +97,10 @@ overrange: rtl model layout
 
 mimmatch: rtl model layout
 	signoff sim $(RECORDS) model_mim --corner typical --samples 30 -j 2 --out build/records/mimmatch
+
+modelmismatch: rtl model layout
+	signoff sim signoff/noosar.toml model --corner slow --samples 30 -j 2 --out build/records/model_slow
+	signoff sim signoff/noosar.toml model --corner fast --samples 30 -j 2 --out build/records/model_fast
 
 # Own tests of the project's measurement scripts
 unit:
