@@ -352,3 +352,22 @@ of gate drive.
 Fix: every pull-up pair of cells/cdac_driver.spice is twice as wide (W 8, 4, 2 and 1 for the
 16, 8, 4 and 2-unit drivers), with the junctions scaled. The same bench then gave 0.0135 LSB for
 bit 7, 0.005 for bit 6 and 0.0006 for bit 9 at slow.
+
+## Bit weights from top steps read the preamp's input capacitance
+
+The first weights bench (benches/weights.sp) stepped each driver's input with the comparator on
+top, as in the core, and read each bit's weight from the differential top step. At typical the
+weights differed from the array bench's by +1.6 LSB on bit 7, -0.55 on bit 5 and -0.49 on bit 4,
+and the model's SNDR fell from 75.5 dB to 52.1 dB. The preamp's input capacitance is about 4 %
+lower a few hundred LSB away from zero residue than at zero, so a step between two such levels
+reads that nonlinearity as a weight error. With the preamp powered down the worst bit still moved
+by 0.34 LSB.
+
+The conversion never sees this, because every decision is taken near zero residue, where the
+preamp's gates hold their sampled charge again. Only the charge that each bit moves counts.
+
+Fix: the weights bench leaves the comparator off top. A linear load on top scales every step
+alike, and the scaling to 1024 LSB removes it. Without the comparator every bit agrees with the
+array bench within 0.01 LSB on the schematic sampler and drivers. A bench that reads weights on
+the assembled core, where the comparator cannot be taken off, has to step each bit about zero
+residue or read charge instead of voltage.
