@@ -159,6 +159,7 @@ let lsb_top_mv = 1e3 * lsb_top
 print lsb_top_mv sampling_offset_lsb sampling_offset_abs_lsb track_error_lsb track_error_abs_lsb
 
 * couplings to top_p and top_n in fF, from 1 V of AC on one port at a time, at 1 MHz
+* The static ports (vref, vcm, vin, topl) are left out, since only a moving net shifts a weight.
 alter vc_smp_top_b acmag=1
 ac lin 1 1meg 1meg
 let gate_top_p_ff = 1e15 * abs(imag(i(vc_top_p))) / (2 * pi * 1e6)
@@ -169,7 +170,7 @@ print gate_top_p_ff gate_top_n_ff gate_top_delta_ff gate_top_delta_abs_ff
 alter vc_smp_top_b acmag=0
 
 set control_max = 0
-foreach net smp_top smp_bot smp_bot_b vinp vinn vcm vref topl_p topl_n
+foreach net smp_top smp_bot smp_bot_b
   alter vc_$net acmag=1
   ac lin 1 1meg 1meg
   let coupling_p = 1e15 * abs(imag(i(vc_top_p))) / (2 * pi * 1e6)
