@@ -37,31 +37,31 @@ xsmpbb smpb_in 0 0 vdd vdd smp_bot sky130_fd_sc_hd__buf_2
 xsmpbi smpb_in 0 0 vdd vdd smp_bot_b sky130_fd_sc_hd__inv_2
 xdrvb drv_in 0 0 vdd vdd drv_en sky130_fd_sc_hd__buf_2
 
-* plates to code 512 from kit tri-state inverters on vdd
-* Each side holds half its switched capacitance high, so top's differential is -gamma VIN
-* whatever the high level, and the common mode stays near vdd / 2.
-xdp9 0 drv_en 0 0 vdd vdd bp9 sky130_fd_sc_hd__einvp_2
-xdp8 vdd drv_en 0 0 vdd vdd bp8 sky130_fd_sc_hd__einvp_2
-xdp7 vdd drv_en 0 0 vdd vdd bp7 sky130_fd_sc_hd__einvp_1
-xdp6 vdd drv_en 0 0 vdd vdd bp6 sky130_fd_sc_hd__einvp_1
-xdp5 vdd drv_en 0 0 vdd vdd bp5 sky130_fd_sc_hd__einvp_1
-xdp4 vdd drv_en 0 0 vdd vdd bp4 sky130_fd_sc_hd__einvp_2
-xdp3 vdd drv_en 0 0 vdd vdd bp3 sky130_fd_sc_hd__einvp_2
-xdp2 vdd drv_en 0 0 vdd vdd bp2 sky130_fd_sc_hd__einvp_1
-xdp1 vdd drv_en 0 0 vdd vdd bp1 sky130_fd_sc_hd__einvp_1
-xdp0 vdd drv_en 0 0 vdd vdd bp0 sky130_fd_sc_hd__einvp_1
-xdpt vdd drv_en 0 0 vdd vdd bpt sky130_fd_sc_hd__einvp_1
-xdn9 vdd drv_en 0 0 vdd vdd bn9 sky130_fd_sc_hd__einvp_2
-xdn8 0 drv_en 0 0 vdd vdd bn8 sky130_fd_sc_hd__einvp_2
-xdn7 0 drv_en 0 0 vdd vdd bn7 sky130_fd_sc_hd__einvp_1
-xdn6 0 drv_en 0 0 vdd vdd bn6 sky130_fd_sc_hd__einvp_1
-xdn5 0 drv_en 0 0 vdd vdd bn5 sky130_fd_sc_hd__einvp_1
-xdn4 0 drv_en 0 0 vdd vdd bn4 sky130_fd_sc_hd__einvp_2
-xdn3 0 drv_en 0 0 vdd vdd bn3 sky130_fd_sc_hd__einvp_2
-xdn2 0 drv_en 0 0 vdd vdd bn2 sky130_fd_sc_hd__einvp_1
-xdn1 0 drv_en 0 0 vdd vdd bn1 sky130_fd_sc_hd__einvp_1
-xdn0 0 drv_en 0 0 vdd vdd bn0 sky130_fd_sc_hd__einvp_1
-xdnt 0 drv_en 0 0 vdd vdd bnt sky130_fd_sc_hd__einvp_1
+* plates to code 512 from kit tri-state inverters on vref, as the drivers swing them
+* Their wells sit on vref, so a plate that tracks the input above vref forward-biases a drain by
+* 0.3 V at most, which the sampler's gate easily supplies while it tracks.
+xdp9 0 drv_en 0 0 vref vref bp9 sky130_fd_sc_hd__einvp_2
+xdp8 vdd drv_en 0 0 vref vref bp8 sky130_fd_sc_hd__einvp_2
+xdp7 vdd drv_en 0 0 vref vref bp7 sky130_fd_sc_hd__einvp_1
+xdp6 vdd drv_en 0 0 vref vref bp6 sky130_fd_sc_hd__einvp_1
+xdp5 vdd drv_en 0 0 vref vref bp5 sky130_fd_sc_hd__einvp_1
+xdp4 vdd drv_en 0 0 vref vref bp4 sky130_fd_sc_hd__einvp_2
+xdp3 vdd drv_en 0 0 vref vref bp3 sky130_fd_sc_hd__einvp_2
+xdp2 vdd drv_en 0 0 vref vref bp2 sky130_fd_sc_hd__einvp_1
+xdp1 vdd drv_en 0 0 vref vref bp1 sky130_fd_sc_hd__einvp_1
+xdp0 vdd drv_en 0 0 vref vref bp0 sky130_fd_sc_hd__einvp_1
+xdpt vdd drv_en 0 0 vref vref bpt sky130_fd_sc_hd__einvp_1
+xdn9 vdd drv_en 0 0 vref vref bn9 sky130_fd_sc_hd__einvp_2
+xdn8 0 drv_en 0 0 vref vref bn8 sky130_fd_sc_hd__einvp_2
+xdn7 0 drv_en 0 0 vref vref bn7 sky130_fd_sc_hd__einvp_1
+xdn6 0 drv_en 0 0 vref vref bn6 sky130_fd_sc_hd__einvp_1
+xdn5 0 drv_en 0 0 vref vref bn5 sky130_fd_sc_hd__einvp_1
+xdn4 0 drv_en 0 0 vref vref bn4 sky130_fd_sc_hd__einvp_2
+xdn3 0 drv_en 0 0 vref vref bn3 sky130_fd_sc_hd__einvp_2
+xdn2 0 drv_en 0 0 vref vref bn2 sky130_fd_sc_hd__einvp_1
+xdn1 0 drv_en 0 0 vref vref bn1 sky130_fd_sc_hd__einvp_1
+xdn0 0 drv_en 0 0 vref vref bn0 sky130_fd_sc_hd__einvp_1
+xdnt 0 drv_en 0 0 vref vref bnt sky130_fd_sc_hd__einvp_1
 
 xsampler vinp vinn vref vcm top_p top_n topl_p topl_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt

@@ -371,3 +371,23 @@ alike, and the scaling to 1024 LSB removes it. Without the comparator every bit 
 array bench within 0.01 LSB on the schematic sampler and drivers. A bench that reads weights on
 the assembled core, where the comparator cannot be taken off, has to step each bit about zero
 residue or read charge instead of voltage.
+
+## Plate route over its budget in the drawn sampler and drivers
+
+The plan budgets each plate's added capacitance, sampler and driver together, at 10 % over the
+schematic's junctions plus 2 fF of route. The drawn sampler adds 2.6 to 4.9 fF of wiring a plate
+(3.9, 4.7 and 4.9 fF on bp9, bp8 and bp7 on the array's side of the poly) and the drivers 1.8 to
+4.6 fF, from `signoff extract` of each block. Most of it is coupling between neighbouring plate
+lines, which run 0.52 um apart (the array's collector pitch) through the sampler's whole height
+and fan out in the drivers, at about 0.09 fF a um for two such lines.
+
+| Attempt on the drivers | Worst plate | Sum of eleven | Kept |
+|---|---|---|---|
+| first floorplan, two rows of paired drivers, plates fanned out on metal2 | 4.63 fF (bp4) | 33.3 fF | yes |
+| rows swapped and the lower row's climbs on metal3 | 4.04 fF (bp4) | 35.0 fF | no, bits 9 to 5 rose to 3.4 to 4.0 fF and the area to 554 um2 |
+| column gap widened from 0.90 to 1.40 um | not extracted | | no, the exits moved into the fan-out and shorted four plate pairs |
+
+On the sampler, spreading the three metal2 runs from the poly to the column to 0.8 um brought
+bp8 and bp7 down from about 5.5 fF to the figures above. The budget stands unmet in
+signoff/pending. What it protects is plate settling, which the settling row measures on the
+extracted drivers and sampler: 0.013 LSB at slow against 0.1 LSB.
