@@ -391,3 +391,25 @@ On the sampler, spreading the three metal2 runs from the poly to the column to 0
 bp8 and bp7 down from about 5.5 fF to the figures above. The budget stands unmet in
 signoff/pending. What it protects is plate settling, which the settling row measures on the
 extracted drivers and sampler: 0.013 LSB at slow against 0.1 LSB.
+
+## Plain-SAR code next to the 768 carry at slow with the drawn sampler
+
+With the sampler and the drivers simulated from their extractions, the plainsar bench converted
+767.90 to 768 at slow (`signoff run signoff/noosar.toml`), while typical and fast stayed at 0 of 8.
+With the drawn drivers and the schematic sampler the code was right (767), and with the drawn
+sampler and the schematic drivers it was 768 again, so the sampler moves it.
+
+The differential top at the bit 8 decision of that conversion (the latch edge at 5189 ns) was
++0.015 mV with the drawn sampler and +0.050 mV with its schematic, against about +0.21 mV for an
+ideal 0.1 LSB. Most of the gap is the array's: its weights at slow put w9 + w8 at 767.945 of
+1024 (the LSB half 0.05 LSB heavy), so the level lies only 0.045 LSB under the threshold, and the
+comparator's systematic offset at slow is -0.02 mV. Over the other conversions the drawn and the
+schematic sampler gave top within 0.01 to 0.02 mV at each decision near zero, so the drawn sampler
+shifts the decisions by about 0.01 LSB, which is enough here. The sampler's static figures do not
+explain it: its stepped weights differ from the schematic's by under 0.01 LSB on every bit, and
+its P and N sides extract alike.
+
+Not fixed yet. The row stands in signoff/pending. The margin that the level was chosen for (0.1
+LSB) is mostly spent by the array's bridge before the sampler is drawn, so the first place to look
+is the bridge ratio (0.031277 against 1/32 on the array bench), then the sampler's injection at
+the sampling instant with the input at 0.5 of full scale.
