@@ -247,3 +247,50 @@ part stands in ``signoff/pending``.
        (mid_p_ff and mid_n_ff). On the drawn and extracted ns_switch that is 6.43 fF a side at
        typical against 5.32 fF on the schematic (``signoff sim signoff/noosar.toml coefficients
        --corner typical --samples 0``), and 6.96 fF at fast, after the layout came down from 7.80 fF (doc/failures.md).
+   * - DR26
+     - The array's eleven plate nets a side leave its outer column as metal1 collectors 0.52 um
+       apart on the edge where top leaves on metal5, so a plate, a dac or db line or top's route to
+       the sampler can couple to top. At fast 0.2 fF from d6 and db6 to their own top shifts bit 6
+       by 0.35 LSB and takes the SNDR near 65.8 dB, while every row passes, because the model's
+       weights came from the array alone.
+     - a pass could hide a loss of SNDR
+     - top runs on metal5 over a metal4 plane on vss inside the sampler, with a budget of 0.05 fF
+       from every net that moves with the code. The model takes its weights from a bench that steps
+       each driver's input on the extracted sampler, drivers and array (benches/weights.sp), with
+       the array bench's weights printed beside them. The comparator is left off top in that bench,
+       because its input capacitance varies with the residue (doc/failures.md).
+     - sampling bench (project row plate_to_top): 0.014 fF at worst, from bpt. Model bench: every
+       stepped weight within 0.011 LSB of the array bench's at the three corners (``signoff run
+       signoff/noosar.toml``). The macro's weights row is not built yet (signoff/pending,
+       adc_core_macro).
+   * - DR27
+     - The locked rows of the drawn sampler (ntf_zero) and drivers (codes) repeat runs of
+       noosar.toml and see none of what those blocks set: injection balance, tracking and plate
+       settling.
+     - a row that cannot fail
+     - Each configuration adds a short bench with project rows. signoff/sampler.toml: the
+       differential top after sampling 0 V within 0.25 LSB at every corner, a full-scale step
+       tracked to 0.1 LSB at slow, and the P and N couplings to top (benches/sampling.sp).
+       signoff/cdac_driver.toml: top within 0.1 LSB of its final value 31 ns after the bit 9, 7 and
+       6 trials at slow (benches/settling.sp).
+     - sampling: 0.057, 0.070 and 0.068 LSB at typical, slow and fast, tracking 0.0024 LSB at slow,
+       smp_top_b to top 0.2265 fF on each side. settling: 0.012 LSB at slow, after the driver
+       pull-ups were doubled (doc/failures.md). Both configurations end in SIGNOFF PASS, with their
+       planted layout faults caught by LVS.
+   * - DR29
+     - The whole-circuit mismatch record, remade on the four drawn leaves, gives 2.10 LSB in 2 of
+       10 samples, mostly comparator offset, while doc/corners.md still showed 1.90 LSB from the
+       schematic comparator.
+     - a risk to state
+     - Remake every record on the drawn core, and give the offset error at the input in the
+       datasheet. An offset self-calibration follows the macro.
+     - The datasheet gives the offset error: 2.04 mV sigma at top over the attenuation of 0.915 is
+       2.23 mV at the input, 6.7 mV or 2.9 LSB at 3 sigma. The records of doc/corners.md have not
+       been remade on the six drawn leaves yet; doc/corners.md says so.
+   * - DR30
+     - Standby at typical is 0.197 uW, of which 0.186 uW is the logic's clock buffer and the and2's
+       input toggling at 8 MHz. The plan expected about 5 nW.
+     - cosmetic
+     - The standby bench also prints the figure with the clock held low.
+     - standby bench: 0.197 uW with the clock running and 0.0149 uW with it held low at typical
+       (``signoff sim signoff/noosar.toml standby --corner typical``).

@@ -92,44 +92,49 @@ the rails at every corner (the top_range row), where it once rose 0.4 V above vd
 
 The datasheet (doc/datasheet.md) lists every figure with its limit, corner, margin and source, and
 doc/corners.md holds the records made outside CI (crossings of the ranges, mismatch of the whole
-circuit, the SNDR with the older model set's MIM mismatch, and overrange). The CDAC array, the
-preamp, the latch and the C_NS switch are drawn, and every bench simulates their Magic extractions
-(capacitance only). The sampler and the drivers are simulated from their schematics, with
-estimated wire loads for the routing between blocks. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+circuit, the SNDR with the older model set's MIM mismatch, and overrange). Every analog leaf is
+drawn (the CDAC array, the sampler, the drivers, the preamp, the latch and the C_NS switch), and
+every bench simulates their Magic extractions (capacitance only), with estimated wire loads for
+the routing between blocks until the core is assembled as one macro. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The
-figures below come from the `signoff run` of `.ci/run` in a clean clone of this revision's circuits,
-benches and logic (commit 8722508, 1005 s), except the fast standby figure, which comes from
-`signoff sim` of the standby bench at fast on the same revision.
+figures below come from `signoff run` of each configuration on this revision's circuits, benches
+and logic (commit 0766da4), except the fast standby figure, which comes from `signoff sim` of the
+standby bench at fast on the revision before the sampler and drivers were drawn.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
 | worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | whole circuit, extracted blocks |
-| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | whole circuit, extracted blocks |
+| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 1.10 LSB | whole circuit, extracted blocks |
 | model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | model and whole circuit |
 | NTF zero b (coefficients) | 0.46 to 0.54 | 0.510 | 0.516 | 0.510 | extracted blocks |
-| residual pole abs(b - g a) (coefficients) | 0.05 | 0.012 | 0.016 | 0.013 | extracted blocks |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | extracted blocks |
-| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.494 | 0.495 | whole circuit, extracted blocks |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.012 | 0.016 | 0.012 | extracted blocks |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.021 | | | extracted blocks |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.499 | 0.496 | 0.496 | whole circuit, extracted blocks |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | whole circuit, extracted blocks |
-| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.160 V | 0.093 V | whole circuit, extracted blocks |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.160 V | 0.047 V | whole circuit, extracted blocks |
 | C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00008 LSB | extracted blocks |
 | resolve time, 0.5 LSB (comparator) | 25 ns | | 1.17 ns at -40 C, 1.37 ns at 125 C | | extracted blocks |
 | offset sigma, 30 fixed-seed samples (offset) | 4 mV | 2.04 mV | | | extracted blocks |
-| total power (power) | 150 uW | 48.4 uW | | | whole circuit, logic on the kit's transistor netlists |
-| standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | whole circuit, logic on the kit's transistor netlists |
+| total power (power) | 150 uW | 48.9 uW | | | whole circuit, logic on the kit's transistor netlists |
+| standby power, en low (standby, project row) | 1 uW | 0.197 uW (0.015 uW with the clock held low) | | 2.18 uW (not held) | whole circuit, logic on the kit's transistor netlists |
 | worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | whole circuit, extracted blocks |
-| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.49 dB | 76.03 dB | 74.69 dB | model with the corner's block figures |
-| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.36 dB | | | model with each sample's block figures |
-| SNR gain of shaping (model, stretch) | 4 dB | 5.39 dB | 5.43 dB | 5.18 dB | model with the corner's block figures |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.50 dB | 76.11 dB | 74.82 dB | model with the corner's block figures |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.15 dB | | | model with each sample's block figures |
+| SNR gain of shaping (model, stretch) | 4 dB | 5.38 dB | 5.38 dB | 5.24 dB | model with the corner's block figures |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | whole circuit, extracted blocks |
-| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | whole circuit, extracted blocks |
+| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 1 of 8, unmet (signoff/pending) | 0 of 8 | whole circuit, extracted blocks |
 | logic testbench failures and unknown outputs after reset (logic) | 0 and 0 | 0 and 0 | | | RTL, gate netlist for the reset test |
 | routing and antenna violations of sar_ctrl (flow) | 0 | 0 | | | stock OpenROAD flow on sky130_fd_sc_hd |
 | worst setup or hold slack of sar_ctrl, 5 % derate (flow) | 0 ns | | 0.89 ns | 0.26 ns | routed sar_ctrl with its extracted SPEF |
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | extracted array |
 | resolve time, 0.5 LSB at an attenuation of 0.88 (comparator, comparator.toml) | 25 ns | | 1.19 ns at -40 C, 1.38 ns at 125 C | | extracted preamp and latch |
 | C_NS droop over 2 us at an attenuation of 0.88 (droop, ns_switch.toml) | 0.25 LSB | | | 0.00008 LSB | extracted switch, array, preamp and latch |
-| area from LVS: array, preamp, latch, C_NS switch | | 14,236, 2,420, 132 and 143 um2 | | | drawn blocks |
+| NTF zero with the drawn sampler's own switches (coefficients, sampler.toml) | 0.46 to 0.54 | 0.510 | 0.516 | 0.509 | extracted sampler, array, switch and comparator |
+| top after sampling 0 V, at the input (sampling, sampler.toml, project row) | 0.25 LSB | 0.057 LSB | 0.070 LSB | 0.068 LSB | extracted sampler, array, switch and comparator |
+| full-scale step tracked (sampling, sampler.toml, project row) | 0.1 LSB | | 0.0024 LSB | | extracted sampler, array, switch and comparator |
+| worst code error, eight levels (adc, cdac_driver.toml) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | whole circuit, all six leaves extracted |
+| top 31 ns after the bit 9, 7 and 6 trials (settling, cdac_driver.toml, project row) | 0.1 LSB | | 0.012 LSB | | whole core, all six leaves extracted |
+| area from LVS: array, sampler, drivers, preamp, latch, C_NS switch | | 14,236, 551, 509, 2,420, 132 and 143 um2 | | | drawn blocks |
 
 The drawn array passes the kit's DRC and LVS against cells/cdac_array.spice, and its planted fault
 (one MSB unit strapped to bit 8) fails LVS. In its own bench at typical the LSB half lies within
@@ -158,6 +163,32 @@ signoff/noosar.toml BENCH --corner CORNER --schematic` for the latter):
 The schematic's offset sigma comes from the CI run of the revision before the blocks were drawn,
 and its systematic offset from a model run with the drawn preamp and the schematic latch. The
 bench's step for the systematic offset is 0.04 mV.
+
+The sampler and the drivers are drawn as one half each, the N side its mirror, with their plate
+pins at the array's collector pitch so that both halves can sit under the array's outer corners.
+Inside the sampler top runs on metal5 over a metal4 plane on vss down to its reset switch. The
+sampling and settling benches print the figures that their layout sets (extracted at slow from
+`signoff run` of sampler.toml and cdac_driver.toml on commit 0766da4, schematic from `signoff sim
+... --schematic` at slow on the same revision):
+
+| Layout figure | Budget | Schematic | Extracted | Bench |
+|---|---|---|---|---|
+| largest coupling from a plate to top_p or top_n | 0.05 fF | 0 fF | 0.014 fF (bpt) | sampling |
+| largest coupling from smp_top, smp_bot or smp_bot_b to top | 0.05 fF | 0 fF | 0.021 fF | sampling |
+| smp_top_b to top_p and to top_n | within 0.2 fF | 0.039 and 0.039 fF | 0.225 and 0.225 fF | sampling |
+| capacitance the sampler adds to top_p and top_n | within 0.2 fF | 0.95 and 0.95 fF | 2.94 and 2.94 fF | sampling |
+| capacitance the sampler adds to topl_p and topl_n | within 0.2 fF | 0.83 and 0.83 fF | 1.49 and 1.49 fF | sampling |
+| each plate, sampler and drivers together, bp9 to bpt | 10 % over the junctions plus 2 fF | 27.9, 15.3, 9.1, 4.4, 4.4, 27.4, 14.5, 7.7, 4.4, 4.4, 1.7 fF | 39.5, 26.2, 19.7, 10.3, 10.4, 38.4, 22.4, 14.9, 11.5, 11.0, 6.3 fF, unmet (signoff/pending) | settling |
+| top 31 ns after the bit 9, 7 and 6 trials, slow | 0.1 LSB | 0.010 LSB | 0.012 LSB | settling |
+| area from LVS, both sides | sampler 600, drivers 600 um2 | | 551 and 509 um2 | LVS |
+
+Most of the plate route is coupling between neighbouring plate lines at the 0.52 um pitch of the
+array's collectors (doc/failures.md). The plate's own capacitance carries no weight, and its
+settling, which is what the budget protects, holds with a margin of eight. The schematic's
+couplings to top are zero because a schematic has no wiring, and the extracted smp_top_b figure is
+the reset PMOS's own drain overlap. The model's bit weights come from a step of each driver's
+input on these extractions (benches/weights.sp), and agree with the array bench's within 0.011
+LSB at every corner.
 
 The shaping row guards the noise-shaping path itself. Its level pairs are chosen so that the
 previous conversion's share lifts the second code of each pair by one (262.80 converts to 263 with
@@ -214,12 +245,15 @@ antenna check at the end of routing.
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches
 at the three corners and the 30-sample mismatch runs, holds every figure to the specification's
-limits, and plants the faults under tests/faults/ in a copy of the tree. There are four
+limits, and plants the faults under tests/faults/ in a copy of the tree. There are six
 configurations. signoff/noosar.toml judges the whole design against signoff/noosar.limits.toml.
 Each drawn block is also judged alone, with DRC, LVS and one row on its extraction:
 signoff/cdac_array.toml the array (its NTF zero), signoff/comparator.toml the preamp and latch
-(resolve time, benches/comparator_drawn.sp) and signoff/ns_switch.toml the C_NS switch with the
-array and the comparator as its loads (droop, benches/droop_drawn.sp). The limits files are
+(resolve time, benches/comparator_drawn.sp), signoff/ns_switch.toml the C_NS switch with the
+array and the comparator as its loads (droop, benches/droop_drawn.sp), signoff/sampler.toml the
+sampler with every block that loads top (NTF zero, and the sampling bench's project rows) and
+signoff/cdac_driver.toml the drivers in the whole circuit with all six leaves drawn (codes, and the
+settling bench's project row). The limits files are
 locked copies that are never edited here.
 
 The comparator and droop benches of noosar.toml take the LSB at the top nodes from a lane of
@@ -237,6 +271,8 @@ any corner. The half-LSB input is then smaller and the droop in LSB larger than 
 | msb_unit_on_bit8 | one MSB unit strapped to bit 8 in the layout | LVS of cdac_array.toml |
 | ns_finger_on_wrong_load | one finger of the preamp's ns pair drawn with its drain on the wrong load | LVS of comparator.toml |
 | mid_strapped_to_ns | the P side's T-switch middle node strapped to ns_p in the layout | LVS of ns_switch.toml |
+| gate_on_neighbour_plate | the b5 gate's plate run landed on the b6 plate line in the sampler | LVS of sampler.toml |
+| termination_inputs_alike | the N termination's driver input tied to vdd like the P side's | LVS of cdac_driver.toml |
 | share_armed_early | the share cycle decoded one cycle early in sar_ctrl | logic_bench |
 | reset_sync_without_en | the reset synchroniser cleared by rst_n alone, so power-down freezes the sequencer | logic_bench |
 
@@ -257,12 +293,12 @@ These commands build and check everything on a fresh machine:
 |---|---|
 | `make rtl` | compiles sar_ctrl for d_cosim and writes its sky130_fd_sc_hd netlist |
 | `make model` | compiles the real-number model around sar_ctrl (build/model/model_run.vvp) |
-| `make layout` | draws the CDAC array, the preamp, the latch and the C_NS switch in Magic into build/layout/ |
+| `make layout` | draws the CDAC array, the sampler, the drivers, the preamp, the latch and the C_NS switch in Magic into build/layout/ |
 | `make sim` | builds the logic, the model and the layout, converts the eight test levels at typical on transistors, and ends with a table of each level, its code and its error, and the worst error |
 | `make unit` | runs the project's own tests of its measurement scripts |
-| `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml, cdac_array.toml, comparator.toml and ns_switch.toml), and prints `signoff/pending` |
+| `make test` | builds the logic, the model and the layout from source, runs `make unit`, runs `signoff run` on every configuration in signoff/ (noosar.toml, cdac_array.toml, comparator.toml, ns_switch.toml, sampler.toml and cdac_driver.toml), and prints `signoff/pending` |
 | `make plots` | draws doc/cdac_array.png and doc/blocks.png from the GDS with KLayout's Python module (`$PYTHON_EXE`), and doc/spectrum.png and doc/share.png with gnuplot from a model and adc run at typical |
-| `make mismatch`, `make crossings`, `make overrange`, `make mimmatch` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
+| `make mismatch`, `make crossings`, `make overrange`, `make mimmatch`, `make modelmismatch` | the records of doc/corners.md, made with `signoff sim` on signoff/noosar.toml and records/noosar_records.toml, outside CI |
 
 `.ci/run` installs the Debian packages it uses, checks that the tools below are present, and calls
 `make sim` and then `make test` on a clean tree. It prints its wall time.
@@ -293,7 +329,7 @@ runs of the revisions before (6.5 to 8 minutes for the whole-circuit benches).
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | sar_ctrl, its timing constraints and its d_cosim wrapper |
 | model/ | the real-number model of the analog core and its run harness |
-| layout/ | the Magic scripts that draw the CDAC array, the preamp, the latch and the C_NS switch |
+| layout/ | the Magic scripts that draw the CDAC array, the sampler, the drivers, the preamp, the latch and the C_NS switch |
 | benches/ | ngspice decks, the power, model and logic command benches, and the logic testbenches |
 | scripts/ | synthesis, the flow script, the kit-cell netlist writer, and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -6,8 +6,13 @@ were made at those crossings, under mismatch and beyond full scale. They are mad
 crossings`, `make mismatch`, `make mimmatch` and `make overrange`, outside CI, with `signoff sim` on the
 extracted array and the schematics of the other blocks. Every figure here comes from those runs
 on the tree that holds the longer top-node switches (doc/failures.md, top-node leakage), unless a
-line says otherwise. None of these records has been made again since the preamp, the latch and the C_NS
-switch were drawn, so they rest on those blocks' schematics.
+line says otherwise. None of these records has been made again since the preamp, the latch, the C_NS
+switch, the sampler and the drivers were drawn, so they rest on those blocks' schematics. Every
+record target (`make crossings`, `make mismatch`, `make overrange`, `make mimmatch` and the new
+`make modelmismatch`, the model bench over 30 samples at slow and at fast) now runs on the six
+drawn leaves, but none has been run on them yet. Measured outside these records on the four drawn
+leaves, the whole-circuit mismatch run at typical gave 2.10 LSB in 2 of 10 samples, mostly
+comparator offset.
 
 ## Crossings
 

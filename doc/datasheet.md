@@ -53,17 +53,16 @@ conversion (logic bench).
 
 ## Figures
 
-Every figure below was measured on this revision. "Extracted" means that the CDAC array, the
-preamplifier, the latch and the C_NS switch were simulated from their Magic extractions
-(capacitance only), with the sampler and the drivers on their schematics and estimated wire loads
-between blocks. "Model" means the real-number model with the
+Every figure below was measured on this revision. "Extracted" means that every analog leaf (the CDAC array, the
+sampler, the drivers, the preamplifier, the latch and the C_NS switch) was simulated from its Magic
+extraction (capacitance only), with estimated wire loads between blocks. "Model" means the real-number model with the
 block figures that the model bench measured at the same corner. Corners are typical (tt, 1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
 resistors and capacitors low). The margin is taken at the worst corner.
 
-The figures below come from the `signoff run` of `.ci/run` in a clean clone with an empty HOME,
-on the revision whose circuits, benches and logic this page describes (commit 8722508; only this
-page and the README changed after it). That run simulates every bench at the corners of its rows, and the
+The figures below come from `signoff run` of each configuration on the revision whose circuits,
+benches and logic this page describes (commit 0766da4; only this page, the README and the other
+documents changed after it). That run simulates every bench at the corners of its rows, and the
 30-sample rows (offset, residual pole and SNDR under mismatch) at typical. Figures that no row
 holds at a corner (power at slow and fast, standby at fast) come from `signoff sim
 signoff/noosar.toml BENCH --corner CORNER` on the same revision.
@@ -71,17 +70,17 @@ signoff/noosar.toml BENCH --corner CORNER` on the same revision.
 | Figure | Limit | typical | slow | fast | Worst margin | Source |
 |---|---|---|---|---|---|---|
 | worst code error, eight levels (adc) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
-| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
+| worst code error at ff, 1.62 V, 125 C (adc, project row) | 2 LSB | | | 1.10 LSB | 0.90 LSB | extracted, whole circuit |
 | NTF zero b (coefficients) | 0.46 to 0.54 | 0.510 | 0.516 | 0.510 | 0.024 (slow) | extracted |
-| residual pole abs(b - g a) (coefficients) | 0.05 | 0.012 | 0.016 | 0.013 | 0.034 (slow) | extracted |
-| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.025 | | | 0.025 | extracted |
+| residual pole abs(b - g a) (coefficients) | 0.05 | 0.012 | 0.016 | 0.012 | 0.034 (slow) | extracted |
+| residual pole, worst of 30 mismatch samples (coefficients, project row) | 0.05 | 0.021 | | | 0.029 | extracted |
 | middle-node share m = 1 - a - b (coefficients) | | -0.008 | -0.015 | -0.007 | | extracted |
 | middle-node capacitance, a side (coefficients) | 7 fF | 6.43 fF | 6.51 fF | 6.96 fF | 0.04 fF (fast) | extracted switch |
 | share gain a (coefficients) | | 0.498 | 0.500 | 0.497 | | extracted |
 | ns pair gain g (coefficients) | 1.000 +/- 0.01 | 1.000 | 1.000 | 1.000 | 0.010 | extracted preamp |
-| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.498 | 0.494 | 0.495 | 0.044 (slow) | extracted, whole circuit |
+| whole-circuit share gain (adc, project row) | 0.45 to 0.55 | 0.499 | 0.496 | 0.496 | 0.046 (slow) | extracted, whole circuit |
 | timing faults (adc, project row) | 0 | 0 | 0 | 0 | | extracted, whole circuit |
-| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.160 V | 0.093 V | 0.140 V (slow) | extracted, whole circuit |
+| top beyond the rails over the run (adc, project row) | 0.3 V | 0 V | 0.160 V | 0.047 V | 0.140 V (slow) | extracted, whole circuit |
 | top range over the run (adc) | | 0.027 to 1.775 V | -0.029 to 1.780 V | 0.092 to 2.073 V | | extracted, whole circuit |
 | bottom-plate range over the run, a driven node (adc) | | -0.48 to 1.82 V | -0.51 to 1.82 V | -0.43 to 1.83 V | | extracted, whole circuit |
 | C_NS droop over 2 us (droop) | 0.25 LSB | | | 0.00008 LSB | 0.25 LSB | extracted |
@@ -89,17 +88,17 @@ signoff/noosar.toml BENCH --corner CORNER` on the same revision.
 | preamp output capacitance, outp and outn (comparator) | within 1 fF | | 44.91 and 44.87 fF at -40 C | | 0.95 fF | extracted preamp and latch |
 | comparator offset sigma, 30 samples (offset) | 4 mV | 2.04 mV | | | 1.96 mV | extracted |
 | comparator input noise, an estimate from .noise (model) | | 0.27 mV | 0.23 mV | 0.34 mV | | extracted preamp |
-| total power (power) | 150 uW | 48.4 uW | | | 102 uW | extracted, logic on the kit's cell netlists |
+| total power (power) | 150 uW | 48.9 uW | | | 101 uW | extracted, logic on the kit's cell netlists |
 | standby power, en low (standby, project row) | 1 uW | 0.197 uW | | 2.18 uW (not held) | 0.80 uW | extracted, logic on the kit's cell netlists |
 | worst code error of the first three conversions after en rises (wakeup, project row) | 2 LSB | 0.60 LSB | 0.60 LSB | 0.60 LSB | 1.40 LSB | extracted, whole circuit |
-| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.49 dB | 76.03 dB | 74.69 dB | 8.69 dB (fast) | model |
-| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.36 dB | | | 3.36 dB | model with each sample's block figures |
-| in-band SNDR, stretch (model) | 70 dB | 75.49 dB | 76.03 dB | 74.69 dB | 4.69 dB (fast) | model |
-| SNR gain of shaping, stretch (model) | 4 dB | 5.39 dB | 5.43 dB | 5.18 dB | 1.18 dB (fast) | model |
-| in-band SNDR with ns_en low (model) | | 70.24 dB | 70.67 dB | 69.69 dB | | model |
+| in-band SNDR, -1 dBFS at 1037.6 Hz (model) | 66 dB | 75.50 dB | 76.11 dB | 74.82 dB | 8.82 dB (fast) | model |
+| in-band SNDR, worst of 30 mismatch samples (model, project row) | 66 dB | 69.15 dB | | | 3.15 dB | model with each sample's block figures |
+| in-band SNDR, stretch (model) | 70 dB | 75.50 dB | 76.11 dB | 74.82 dB | 4.82 dB (fast) | model |
+| SNR gain of shaping, stretch (model) | 4 dB | 5.38 dB | 5.38 dB | 5.24 dB | 1.24 dB (fast) | model |
+| in-band SNDR with ns_en low (model) | | 70.21 dB | 70.70 dB | 69.74 dB | | model |
 | model against transistors, eight levels (adc) | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model and extracted whole circuit |
 | codes unlike the expected ones, shaping on and off (shaping, project row) | 0 | 0 of 12 | | | | extracted, whole circuit |
-| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | | extracted, whole circuit |
+| codes unlike floor(level) next to the major carries, ns_en low (plainsar, project row) | 0 | 0 of 8 | 1 of 8 (767.90 gives 768), unmet, in signoff/pending | 0 of 8 | | extracted, whole circuit |
 | topl range over the run (adc) | | 0.146 to 1.338 V | 0.142 to 1.338 V | 0.148 to 1.337 V | | extracted, whole circuit |
 | logic testbench failures (logic) | 0 | 0 | | | | RTL with the model's analog core |
 | unknown outputs after reset (logic) | 0 | 0 | | | | RTL and gate netlist in Icarus |
@@ -108,6 +107,17 @@ signoff/noosar.toml BENCH --corner CORNER` on the same revision.
 | NTF zero of the array alone (array, cdac_array.toml) | 0.46 to 0.54 | 0.498 | | | 0.038 | extracted array |
 | resolve time at an attenuation of 0.88 (comparator, comparator.toml) | 25 ns | | 1.19 ns at -40 C, 1.38 ns at 125 C | | 23.6 ns | extracted preamp and latch |
 | C_NS droop at an attenuation of 0.88 (droop, ns_switch.toml) | 0.25 LSB | | | 0.00008 LSB | 0.25 LSB | extracted switch, array, preamp and latch |
+| NTF zero with the sampler's own switches (coefficients, sampler.toml) | 0.46 to 0.54 | 0.510 | 0.516 | 0.509 | 0.024 (slow) | extracted sampler, array, switch, preamp and latch |
+| top after sampling 0 V, referred to the input (sampling, sampler.toml, project row) | 0.25 LSB | 0.057 LSB | 0.070 LSB | 0.068 LSB | 0.18 LSB | extracted sampler, array, switch, preamp and latch |
+| full-scale input step tracked (sampling, sampler.toml, project row) | 0.1 LSB | | 0.0024 LSB | | 0.098 LSB | extracted sampler, array, switch, preamp and latch |
+| worst code error, eight levels (adc, cdac_driver.toml) | 2 LSB | 0.70 LSB | 0.70 LSB | 0.70 LSB | 1.30 LSB | extracted, whole circuit |
+| top 31 ns after the bit 9, 7 and 6 trials (settling, cdac_driver.toml, project row) | 0.1 LSB | | 0.012 LSB | | 0.088 LSB | extracted, whole core without logic |
+
+The comparator's offset at the converter's input is its sigma at the top node over the top
+attenuation: 2.04 mV / 0.915 = 2.23 mV sigma at typical, so 6.7 mV or 2.9 LSB at 3 sigma
+(offset bench and model bench, same run). The converter has no offset trim, so this is its
+offset error. Under mismatch of every block the whole circuit's codes spread accordingly
+(doc/corners.md).
 
 The flow's slow and fast columns are the kit's nearest Liberty views (ss at 1.60 V and -40 C, ff at
 1.95 V and 100 C), because the kit has none at 1.62 V, 1.98 V or 125 C. The model is held to the
@@ -123,12 +133,9 @@ that noise the model differs by one code at most (model_noisy_error_lsb 1 at eve
 | latch | 132 um2 | drawn, LVS of comparator.toml |
 | C_NS switch, both sides | 143 um2 | drawn, LVS of ns_switch.toml |
 | sar_ctrl | 4,519 um2 (core 4,029 um2) | die of the stock flow's routed block (flow bench) |
-| sampler and drivers | about 1,200 um2 | an estimate, not drawn |
-| whole converter | about 23,000 um2 | an estimate, the blocks' sum before routing between them |
-
-The estimate for the sampler and drivers takes the drawn C_NS switch, whose 16 LVT devices take
-143 um2, at about 9 um2 a device for their 138 devices (50 in the sampler's gates and switches,
-88 in the 22 tri-state inverters).
+| sampler, both sides | 551 um2 | drawn, LVS of sampler.toml |
+| bottom-plate drivers, both sides | 509 um2 | drawn, LVS of cdac_driver.toml |
+| whole converter | about 22,500 um2 | the blocks' sum, before the routing between them |
 
 ## Power
 
@@ -157,8 +164,12 @@ the kit's cell netlists with en low and the clock running (`signoff sim signoff/
 | analog core, vdd, vref and vcm | 0.011 uW | 1.544 uW |
 | sar_ctrl on the kit's cells | 0.186 uW | 0.632 uW |
 | total (row: 1 uW at typical) | 0.197 uW | 2.18 uW |
+| total with the clock held low | 0.015 uW | not run |
 
-At fast, 125 C, the core's vdd figure is leakage of the kit-cell interface and the switches, and
+With the clock held low the logic draws 0.0032 uW at typical, so almost all of the standby figure
+is the clock buffer and the and2's input toggling at 8 MHz (`signoff sim signoff/noosar.toml
+standby --corner typical` on the revision before the sampler and drivers were drawn; the held
+figure adds the analog core's figure with the clock running). At fast, 125 C, the core's vdd figure is leakage of the kit-cell interface and the switches, and
 it has not been broken down further. The wake-up bench holds en low, raises it 30 ns into a high
 clock phase and converts 514.60, 1000.40 and 23.70 with shaping on, each conversion found from
 smp_top and read at its valid pulse. The first level sits 2.6 LSB above the MSB carry, so a first
@@ -222,7 +233,8 @@ with the same corner's block figures.
 
 ## Mismatch, crossings and overrange
 
-Ten fixed-seed mismatch samples of the whole circuit at typical stay within 1.90 LSB of every
+The records below rest on blocks that were schematics when they were made, and have not been
+remade on the six drawn leaves (doc/corners.md). Ten fixed-seed mismatch samples of the whole circuit at typical stayed within 1.90 LSB of every
 level, with the comparator's offset as the larger part (doc/corners.md). The common shift of the
 codes against the ideal loop, which stands for the converter's offset, lies between -0.63 and
 +1.13 LSB, and the rest between 0 and 1.0 LSB. Those samples were run on an earlier revision, before
@@ -253,10 +265,10 @@ The array holds 16 x 24 unit slots of 4 x 4 um cap_mim_m3_1 with one ring of dum
 half of each side is point-symmetric about its centre, top straps run on metal4 with one metal5
 line over every unit row, and bottom plates leave on metal2 at the lower edge.
 
-![Preamplifier, latch and C_NS switch](blocks.png)
+![Preamplifier, latch, C_NS switch, sampler and drivers](blocks.png)
 
-The preamplifier (left), the latch (middle) and the C_NS switch (right) are drawn by
-layout/preamp.tcl, latch.tcl and ns_switch.tcl from the kit's MOS and res_high_po generators, with
+From left to right, the preamplifier, the latch, the C_NS switch, the sampler and the drivers are
+drawn by layout/preamp.tcl, latch.tcl, ns_switch.tcl, sampler.tcl and cdac_driver.tcl from the kit's MOS and res_high_po generators, with
 explicit wires. In the preamplifier the four input devices are split into 16 fingers of W 4 um in
 one common-centroid row between two dummies, main and ns fingers alternating, and the twelve tail
 units and two bias diodes sit in a second common-centroid row. The loads are two matched snakes
@@ -282,3 +294,12 @@ sigma, which is the CI run's of the revision before the blocks were drawn, and t
 offset, which is a model run with the drawn preamp and the schematic latch. The systematic offset
 is read in steps of 0.04 mV. The resolve time grows with the wiring that the preamp's outputs and
 the latch's nodes gain, and stays far inside the 25 ns row.
+
+The sampler and the drivers are each one half, the P side, placed twice with the N side mirrored.
+Their plate pins sit at the 0.52 um pitch of the array's collectors, and every plate passes
+through the sampler on metal2 to the drivers below it. In the sampler the three series poly
+strips of b9 to b7 lie beside the gates, and top reaches the reset PMOS on metal5 over a metal4
+plane on vss. The drivers stand in two rows of paired tri-state inverters, each PMOS stack folded
+about a shared vref strip. The figures that these layouts set are in the README's layout table
+(sampling and settling benches), with the plate capacitance over its budget and listed in
+signoff/pending.
