@@ -20,29 +20,6 @@ source [file join [file dirname [file normalize [info script]]] .. scripts magic
 
 # Drawing helpers
 
-# Contacts are painted last, after every wire, so that no wire paints over one
-set cuts {}
-
-proc cut {layer x1 y1 x2 y2} {
-    global cuts
-    lappend cuts [list $layer $x1 $y1 $x2 $y2]
-}
-
-# via1 for a metal2 run along x, and along y
-proc via_x {x y} {
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via_y {x y} {
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Tap row under a metal1 rail 0.5 um high, centred on y
 proc tap_row {kind x1 x2 y} {
     set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
@@ -57,11 +34,6 @@ proc tap_row {kind x1 x2 y} {
 proc land {x y} {
     cut mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     via_x $x $y
-}
-
-proc place {cell x y} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    getcell $cell child 0 0
 }
 
 # Devices, one generator call each

@@ -50,15 +50,6 @@ set bias_length 16.485
 
 # Drawing helpers
 
-proc place {cell x y {orientation ""}} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    if {$orientation eq ""} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orientation child 0 0
-    }
-}
-
 # metal1 landing and via1 onto a metal2 track
 proc via1_at {x y} {
     draw metal1 [expr {$x - 0.185}] [expr {$y - 0.215}] [expr {$x + 0.185}] [expr {$y + 0.215}]

@@ -85,29 +85,6 @@ set y_reset -1.35
 
 # Drawing helpers
 
-# Contacts are painted last, after every wire, so that no wire paints over one
-set cuts {}
-
-proc cut {layer x1 y1 x2 y2} {
-    global cuts
-    lappend cuts [list $layer $x1 $y1 $x2 $y2]
-}
-
-# via1 for a metal run along x, and along y
-proc via_x {x y} {
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via_y {x y} {
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # metal2 strap down onto a metal3 line
 proc via2_at {x y} {
     draw metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
@@ -158,15 +135,6 @@ proc ntap_to_rail {x y1 y2} {
     tap n [expr {$x - 0.15}] $y2 [expr {$x + 0.15}] $y1
     draw li [expr {$x - 0.11}] $rail(vdd) [expr {$x + 0.11}] [expr {$y2 + 0.10}]
     land $x $rail(vdd)
-}
-
-proc place {cell x y {orientation ""}} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    if {$orientation eq ""} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orientation child 0 0
-    }
 }
 
 # Devices, one generator call each
