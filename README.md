@@ -311,16 +311,17 @@ because it fails as installed. LVS of the drawn blocks is made by signoff with M
 
 ### Run times
 
-Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run (commit 8722508).
-The whole `.ci/run` took 1005 s. The builds and `make sim` took about 2.5 minutes of it, because
-signoff extracts the drawn blocks and simulates the block decks of the agreement figure around the
-whole-circuit deck. In noosar.toml the spec check took 600 s and the five planted faults 234 s,
-and each block configuration's sign-off about 15 to 20 s. With eight benches side by side the adc
-bench took about 2.5 minutes at a corner (from its run folder's file times), as did shaping, power,
-plainsar and standby, wakeup 1.3, the flow 1.6 and the model bench under a minute, and the 30
-mismatch samples of the model, offset and coefficients benches fill the rest. Each bench's
-`minutes` setting in signoff/noosar.toml leaves at least twice the time it took in the slower
-runs of the revisions before (6.5 to 8 minutes for the whole-circuit benches).
+Measured in a clean clone with an empty HOME on 8 cores, one ngspice thread a run (commit
+0766da4). The whole `.ci/run` took 3572 s, against an aim of 30 minutes. In noosar.toml the spec
+check took 2049 s and the five planted faults 422 s. cdac_driver.toml took 453 s, most of it the
+adc bench at three corners, sampler.toml 202 s, and the other block configurations under a
+minute each. With eight benches side by side the adc, shaping and plainsar benches took about 7
+to 10 minutes at a corner and every model run about 3 minutes, so the 30 mismatch samples of the
+model and coefficients benches fill most of the spec check. The runs are about 30 % slower with
+the sampler and drivers extracted than with their schematics (one adc run at typical, 8.1 against
+6.3 minutes beside other runs), and the model step gained the sampler in its coefficients deck and
+the weights deck. Each bench's `minutes` setting in signoff/noosar.toml leaves at least twice the
+time that it took in these runs.
 
 ## Repository
 
