@@ -68,31 +68,8 @@ set x_centre 4.10
 
 # Drawing helpers
 
-# Contacts are painted last, after every wire, so that no wire paints over one
-set cuts {}
-
-proc cut {layer x1 y1 x2 y2} {
-    global cuts
-    lappend cuts [list $layer $x1 $y1 $x2 $y2]
-}
-
 proc square {layer x y half} {
     cut $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via1 for a metal2 run along x, and along y
-proc via_x {x y} {
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    square via1 $x $y 0.13
-}
-
-proc via_y {x y} {
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    square via1 $x $y 0.13
 }
 
 # Vertical and horizontal metal2 lines, 0.2 um wide
@@ -126,11 +103,6 @@ proc tap_row {kind x1 x2 y half} {
 # Contacts along a source strip of a stack, x1 to x2 its diffusion
 proc strip_contacts {x1 x2 y} {
     cut mcon [expr {$x1 + 0.10}] [expr {$y - 0.085}] [expr {$x2 - 0.10}] [expr {$y + 0.085}]
-}
-
-proc place {cell x y {orientation ""}} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    getcell $cell {*}$orientation child 0 0
 }
 
 # Devices, one generator call each
