@@ -218,8 +218,8 @@ part stands in ``signoff/pending``.
      - blocks the standby row
      - A kit and2 of clk and the raw en clocks both synchronisers and the kit clock gate, and every
        other flop sits behind the gate. The rst_n synchroniser runs on the and2's clock beside the
-       en synchroniser rather than behind the gate, so that the first conversion still starts on
-       the third edge after en rises. With en low nothing behind the and2 sees a clock.
+       en synchroniser rather than behind the gate, so that both synchronisers release on the
+       same edge. With en low nothing behind the and2 sees a clock.
      - standby bench and its project row (at most 1 uW at typical): 0.197 uW, of which sar_ctrl
        on the kit's cells takes 0.186 uW. The logic bench checks that no edge passes the and2
        while en is low.
@@ -294,3 +294,9 @@ part stands in ``signoff/pending``.
      - The standby bench also prints the figure with the clock held low.
      - standby bench: 0.197 uW with the clock running and 0.0149 uW with it held low at typical
        (``signoff sim signoff/noosar.toml standby --corner typical``).
+   * - DR31
+     - en rising while clk is high lets the and2's runt start the first conversion on the second
+       edge, not the documented third.
+     - a risk to state
+     - README and datasheet state it.
+     - logic bench, counting the runt as an edge.

@@ -77,11 +77,13 @@ line.
 
 en and rst_n both assert the reset at once and release it on a clock edge. The first conversion
 starts on the third rising edge after the later of the two rises, or the fourth when it rises
-inside the first synchroniser flop's setup window, from the same state as after reset. A fall of
-en or rst_n during a conversion discards it, and no valid carries a partly cleared code. When en
-rises the preamplifier's bias node ramps through its 400 kohm resistor and the tail current
-reaches 97 % of its final value 295 ns later at slow, before the first sampling instant 596 ns
-after en.
+inside the first synchroniser flop's setup window, from the same state as after reset. When en is
+the later pin and rises while clk is high, the and2 passes the rest of that clock pulse to the
+synchronisers, so the first conversion can start on the second rising edge. A fall of en or rst_n
+during a conversion discards it, and no valid carries a partly cleared code. When en rises the
+preamplifier's bias node ramps through its 400 kohm resistor and the tail current reaches 97 % of
+its final value 295 ns later at slow, before the first sampling instant 596 ns after en, where en
+rose 30 ns into a high clock phase (wakeup bench).
 
 The bottom-plate TGs close and open half a cycle after the top switches (falling edges of cycles
 0 and 3), so top already holds VREF when the plates swing to a new input. Series poly on the three
@@ -227,12 +229,13 @@ The logic bench (benches/logic.tcl) runs sar_ctrl around the model's analog core
 figures in Icarus. It checks the codes with shaping off and on, the valid strobe, the three charge
 rules, ns_en changes and resets in the middle of a conversion. It releases rst_n and en at seven
 phases of the clock each, two of them inside the first synchroniser flop's setup window, and
-checks that the first conversion starts on the third edge. It drops en at every half cycle of a
-conversion and around the share and valid edges, and checks that no valid comes for the
-discarded conversion, that C_NS is cleared, that the next conversion is good and that no clock
-edge passes the and2 while en is low. It runs the reset test on the RTL and on the gate netlist
-with the kit's functional cell models, with rst_n and with en. With shaping on, a level above
-1023.5 LSB clips at the top code, and the next code may then sit up to 0.75 LSB high.
+checks that the first conversion starts on the third edge, counting the and2's runt as the first
+edge when en rises while clk is high. It drops en at every half cycle of a conversion and around
+the share and valid edges, and checks that no valid comes for the discarded conversion, that C_NS
+is cleared, that the next conversion is good and that no clock edge passes the and2 while en is
+low. It runs the reset test on the RTL and on the gate netlist with the kit's functional cell
+models, with rst_n and with en. With shaping on, a level above 1023.5 LSB clips at the top code,
+and the next code may then sit up to 0.75 LSB high.
 
 The flow bench takes sar_ctrl with rtl/sar_ctrl.sdc through the stock OpenROAD flow on sky130hd to
 its final stage and times the routed block with OpenSTA, one Liberty corner at a time. Its slow and

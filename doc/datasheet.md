@@ -48,7 +48,9 @@ registered on the next rising edge.
 The input must be settled by the rising edge of cycle 3. A reset or a power-down during a
 conversion discards it and clears C_NS. rst_n and en pass through two-flop synchronisers, so the
 first conversion starts on the third rising edge after the later of the two rises (the fourth when
-it rises inside the first flop's setup window). After ns_en changes, codes are within the shaped span again by the third
+it rises inside the first flop's setup window). When en is the later pin and rises while clk is
+high, the and2 passes the rest of that clock pulse to the synchronisers, so the first conversion
+can start on the second rising edge. After ns_en changes, codes are within the shaped span again by the third
 conversion (logic bench).
 
 ## Figures
